@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# Makefile    builds, checks and runs the gatwake channel
+# ------------------------------------------------------------------------------
+
+COSIM_DIR := build/cosim
+RTL       := rtl/gw_seq.sv rtl/gw_seq_cosim.v
+CONFIG    := signoff/gatwake.toml
+REVIEW    := review/review.toml
+TYPICAL   := tt_1p20V_27C
+PYTHON    ?= python3
+
+.PHONY: all cosim generated test typical signoff review clean
+
+all: cosim
+
+# ==============================================================================
+# Sequencer library for d_cosim
+# ==============================================================================
+# vlnggen writes the library and its object folder into the working directory
+# and names both after the last .v argument. ngspice exits 0 on failure, so the
+# rule checks for the library itself.
+
+cosim: $(COSIM_DIR)/gw_seq_cosim.so
+
+$(COSIM_DIR)/gw_seq_cosim.so: $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen $(addprefix $(CURDIR)/,$(RTL))
+	test -f $@
+
+# ==============================================================================
+# Generated netlists and decks
+# ==============================================================================
+# The committed copies must equal what the generators write.
+
+generated:
+	$(PYTHON) cells/gw_mosc.py
+	$(PYTHON) benches/make_benches.py
+	git diff --exit-code -- cells/gw_mosc.spice benches review
+
+# ==============================================================================
+# Sign-off
+# ==============================================================================
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+test: generated cosim
+	$(PYTHON) -m unittest discover -s tests -v
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  $(PYTHON) tools/bench_times.py build/signoff/gatwake/report.json || status=1; \
+	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+typical: cosim
+	signoff sim $(CONFIG) wake_25k --corner $(TYPICAL)
+
+# ==============================================================================
+# Review runs, outside CI
+# ==============================================================================
+# Each run's printout is kept under review/results/ with the command that made
+# it, failures included.
+
+REVIEW_RUNS := \
+  common_mode:$(TYPICAL) \
+  lowpass_rest:ss_1p08V_m20C \
+  branch_current:ss_1p08V_m20C \
+  branch_current:ff_1p32V_85C \
+  detect_block:tt_1p20V_m20C \
+  detect_block:$(TYPICAL) \
+  detect_block:tt_1p20V_85C \
+  supply_ramp:$(TYPICAL) \
+  supply_ramp:ss_1p08V_m20C \
+  supply_ramp:ff_1p32V_85C \
+  behaviour:$(TYPICAL)
+
+review: cosim
+	mkdir -p review/results
+	@for run in $(REVIEW_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  out=review/results/$$bench.$$corner.txt; \
+	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0" > $$out; \
+	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
+	  echo "$$out"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+detect_block: trip amplitude, edge count and current of gw_detect
+* ------------------------------------------------------------------------------
+* detect_block.sp    trip, edges and current of the detector
+* ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Stimulus
+* ==============================================================================
+.param fk     = 25
+.param freq   = {fk*1000}
+.param a0     = 0.030
+.param a1     = 0.030
+.param ramp0  = 0.6m
+.param ramp1  = 2.4m
+.param clip   = 10
+.param ibias  = 1u
+.param tarm   = 100u
+.param follow = 0
+.param ascale = {1 + follow*(vdd/1.2 - 1)}
+
+vdd   vdd  0    {vdd}
+iib   ib   0    {ibias}
+varm  arm  0    pwl 0 0 {tarm} 0 {tarm+100n} {vdd}
+
+* amplitude held at a0, then ramped to a1; clip limits the swing to [0, clip]
+* follow = 1 scales the amplitude with vdd, as the threshold is a supply ratio
+bsrc  src  0    v = max(0, min(clip, 0.3 + ascale*(a0 + (a1-a0)*min(max((time-ramp0)/(ramp1-ramp0), 0), 1)) * sin(2*3.141592653589793*freq*time)))
+rsrc  src  bp   5k
+
+* ==============================================================================
+* Device under test and its load
+* ==============================================================================
+xdut  vdd  0    bp   arm  det  ib   gw_detect
+
+* input of a kit buffer
+xlp   lout det  vdd  vdd  sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.36u ps=2.36u
+xln   lout det  0    0    sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.19p as=0.19p pd=1.78u ps=1.78u
+xwl   det  0    cparasitic c=5f
+
+.control
+set num_threads=1
+save v(bp) v(det) i(vdd)
+
+* ==============================================================================
+* Trip amplitude
+* ==============================================================================
+* The amplitude rises from 72 to 104 mV peak-to-peak (times vdd/1.2) over 1.8 ms,
+* slowly against the hold node's settling, so the held valley is at equilibrium
+* at the trip. A trip at the start of the ramp means it lies below the range.
+foreach fk 25 100
+  alterparam fk = $fk
+  alterparam a0 = 0.036
+  alterparam a1 = 0.052
+  alterparam clip = 10
+  alterparam follow = 1
+  reset
+  if $fk < 50
+    tran 0.4u 2.8m 0 0.4u
+  else
+    tran 0.25u 2.8m 0 0.25u
+  end
+  let period = 1e-3/$fk
+  meas tran ttrip when v(det)=0.6 rise=1 td=0.6m
+  let tstart = ttrip - period
+  meas tran bphi max v(bp) from=$&tstart to=$&ttrip
+  meas tran bplo min v(bp) from=$&tstart to=$&ttrip
+  let trip = (bphi - bplo)*1000
+  let dig = v(det) gt 0.6
+  let n = length(dig)
+  let rise = dig[1,n-1] and not dig[0,n-2]
+  let tt = time[1,n-1]
+  let win = (tt gt ttrip + period/2) and (tt lt ttrip + 20.5*period)
+  let after = mean(rise and win)*length(rise)
+  echo "trip_{$fk}k_mvpp = $&trip"
+  echo "edges_after_trip_{$fk}k = $&after"
+  set trip$fk = $&trip
+  destroy all
+end
+let dev25 = abs($trip25 - 87)
+let dev100 = abs($trip100 - 87)
+if dev25 > dev100
+  let trip = $trip25
+else
+  let trip = $trip100
+end
+echo "trip_mvpp = $&trip"
+
+* ==============================================================================
+* Edges per tone cycle
+* ==============================================================================
+* Edges are counted over the last 0.4 ms, 10 cycles at 25 kHz and 40 at 100 kHz.
+foreach fk 25 100
+  foreach ampl 0.030 0.050 1.0
+    alterparam fk = $fk
+    alterparam a0 = $ampl
+    alterparam a1 = $ampl
+    alterparam clip = 1.1
+    alterparam follow = 0
+    reset
+    if $fk < 50
+      tran 0.4u 0.9m 0 0.4u
+    else
+      tran 0.25u 0.9m 0 0.25u
+    end
+    let dig = v(det) gt 0.6
+    let n = length(dig)
+    let rise = dig[1,n-1] and not dig[0,n-2]
+    let tt = time[1,n-1]
+    let win = tt gt 0.5m
+    let edges = mean(rise and win)*length(rise)
+    if $ampl < 0.04
+      echo "edges_60mvpp_{$fk}k = $&edges"
+    end
+    if $ampl > 0.04
+      if $ampl < 0.5
+        echo "edges_100mvpp_{$fk}k = $&edges"
+        meas tran idd avg i(vdd) from=0.5m to=0.9m
+        let idd_ua = -idd*1e6
+        echo "idd_{$fk}k_ua = $&idd_ua"
+      end
+    end
+    if $ampl > 0.5
+      echo "edges_clipped_{$fk}k = $&edges"
+    end
+    destroy all
+  end
+end
+
+* ==============================================================================
+* Power-down
+* ==============================================================================
+* No bias current, disarmed, bp at 0 V as the core is off.
+alterparam ibias = 0
+alterparam a0 = 0
+alterparam a1 = 0
+alterparam clip = 0
+alterparam tarm = 1
+reset
+tran 1u 200u 0 1u
+meas tran ipd avg i(vdd) from=100u to=200u
+let ipd_na = -ipd*1e9
+echo "ipd_na = $&ipd_na"
+.endc
+.end

@@ -1,0 +1,97 @@
+* ------------------------------------------------------------------------------
+* gw_core.spice    two-OTRA Tow-Thomas bandpass with range bank
+* ------------------------------------------------------------------------------
+.include cells/gw_otra.spice
+.include cells/gw_mosc.spice
+
+.subckt gw_core vdd vss in bp lp range va vb ib_bp ib_lp vsg vcg pwr
+xnet  vdd  vss  in   bp   lp   p1   n1   p2   n2   range va vb vsg gw_core_net
+xo1   vdd  vss  p1   n1   bp   ib_bp vsg vcg pwr gw_otra
+xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
+.ends gw_core
+
+* ==============================================================================
+* Passive network
+* ==============================================================================
+* Kept apart from the OTRAs so the loop-gain bench can open each OTRA output.
+
+.subckt gw_core_net vdd vss in bp lp p1 n1 p2 n2 range va vb vsg
+
+* ==============================================================================
+* Bandpass integrator (lossy, inverting from lp)
+* ==============================================================================
+* G1c = 25 G3 = 8.7 uS, centre gain 25
+xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.14u l=10u
+* G3 about G/9, three thirds of a unit in series. Drawn 18% narrower than
+* G/9 because the OTRAs add about that much damping; Q = 9 at typical
+xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.215u l=10u
+* G4 = 2G, two units in parallel
+xg4a  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
+xg4b  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
+
+* ==============================================================================
+* Lowpass integrator (lossless, non-inverting)
+* ==============================================================================
+* G2 = G/2, two units in series; unit G = 3.14 uS at dV = 0.1 V
+xg2   bp   p2   n2   va   vb   vss  gw_mosc2 w=0.77u l=10u
+
+* ==============================================================================
+* Integrating capacitors
+* ==============================================================================
+* C + Cp = 5 pF on the 100 kHz range, plus 15 pF switched on the 25 kHz
+* range, in units of 1.5 pF. Cp came out at 0.69 pF (Cc and the OTRA's own
+* strays, from the two ranges' f0 ratio in trim_*), so one fixed unit is cut
+* to 1.31 pF to keep the ranges exactly 4:1. Bottom plates on the outputs,
+* switches on the virtual-ground side where the voltage is constant.
+xc1f1 n1   bp   cap_cmim w=31.5u l=31.5u
+xc1f2 n1   bp   cap_cmim w=31.5u l=31.5u
+xc1f3 n1   bp   cap_cmim w=29.5u l=29.5u
+xc1s1 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s2 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s3 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s4 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s5 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s6 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s7 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s8 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s9 s1   bp   cap_cmim w=31.5u l=31.5u
+xc1s0 s1   bp   cap_cmim w=31.5u l=31.5u
+xc2f1 n2   lp   cap_cmim w=31.5u l=31.5u
+xc2f2 n2   lp   cap_cmim w=31.5u l=31.5u
+xc2f3 n2   lp   cap_cmim w=29.5u l=29.5u
+xc2s1 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s2 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s3 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s4 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s5 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s6 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s7 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s8 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s9 s2   lp   cap_cmim w=31.5u l=31.5u
+xc2s0 s2   lp   cap_cmim w=31.5u l=31.5u
+
+* ==============================================================================
+* Range switches
+* ==============================================================================
+* about 150 Ohm on, so the 15 pF adds no pole below 50 MHz
+xsw1  s1   rangeb n1  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xsw2  s2   rangeb n2  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+* weak ties hold the idle bank at vsg on the 100 kHz range
+xtie1 s1   range  vsg  vss  sg13_lv_nmos w=0.15u l=2u   ng=1 ad=0.05p as=0.05p pd=0.98u  ps=0.98u
+xtie2 s2   range  vsg  vss  sg13_lv_nmos w=0.15u l=2u   ng=1 ad=0.05p as=0.05p pd=0.98u  ps=0.98u
+xinp  rangeb range vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u
+xinn  rangeb range vss vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u  ps=1.68u
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+xwbp  bp   vss  cparasitic c=40f
+xwlp  lp   vss  cparasitic c=40f
+xwp1  p1   vss  cparasitic c=20f
+xwn1  n1   vss  cparasitic c=30f
+xwp2  p2   vss  cparasitic c=20f
+xwn2  n2   vss  cparasitic c=30f
+xws1  s1   vss  cparasitic c=20f
+xws2  s2   vss  cparasitic c=20f
+
+.ends gw_core_net

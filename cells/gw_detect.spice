@@ -1,0 +1,100 @@
+* ------------------------------------------------------------------------------
+* gw_detect.spice    valley detector and comparator with hysteresis
+* ------------------------------------------------------------------------------
+.subckt gw_detect vdd vss bp arm det ib
+
+* ==============================================================================
+* Bias
+* ==============================================================================
+* 1 uA from the ib pin, half of it to the NMOS bias line
+xpb    ib   ib   vdd  vdd  sg13_lv_pmos w=2u    l=2u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xpn    nb   ib   vdd  vdd  sg13_lv_pmos w=1u    l=2u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xnb    nb   nb   vss  vss  sg13_lv_nmos w=1u    l=2u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* bias decoupling keeps comparator edges off the mirrors
+xcib   ib   vdd  cap_cmim w=8u l=8u
+xcnb   nb   vss  cap_cmim w=8u l=8u
+* trickle line of about 15 nA; the pull-up takes 1/10 of it
+xnt    pt   nb   vss  vss  sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u  ps=0.98u
+xpt    pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+
+* ==============================================================================
+* Followers
+* ==============================================================================
+* valley follower, about 2 nA pull-up into 10 pF, so about 8 mV of droop in 40 us
+xpu    hold pt   vdd  vdd  sg13_lv_pmos w=1u    l=10u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xfh    vss  bp   hold hold sg13_lv_pmos w=4u    l=1u  ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xch1   hold vss  cap_cmim w=41u l=41u
+xch2   hold vss  cap_cmim w=41u l=41u
+xch3   hold vss  cap_cmim w=41u l=41u
+xch4   hold vss  cap_cmim w=41u l=41u
+
+* signal follower, four follower units at twice the pull-up density; the ratio
+* of 2 cancels the temperature drift of the valley offset at the trip
+xsb    sig  pt   vdd  vdd  sg13_lv_pmos w=8u    l=10u ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
+xfs    vss  bp   sig  sig  sg13_lv_pmos w=16u   l=1u  ng=1 ad=5.44p  as=5.44p  pd=32.68u ps=32.68u
+
+* 100 nA tracking pull-up while disarmed, so a start-up dip is not held
+xtc    track ib   vdd  vdd  sg13_lv_pmos w=0.2u  l=2u  ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xts    hold  arm  track vdd  sg13_lv_pmos w=0.15u l=2u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* ==============================================================================
+* Threshold divider
+* ==============================================================================
+* about 1 uA; refhi - reflo is 0.0625 vdd
+xrt    vdd    refhi  vss  rppd w=0.5u l=1297.5u
+xrv    refhi  reflo  vss  rppd w=0.5u l=144.2u
+xrb    reflo  rbase  vss  rppd w=0.5u l=865.4u
+* divider runs only while armed, which also keeps it off in power-down
+xrs    rbase  arm    vss  vss  sg13_lv_nmos w=1u  l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ==============================================================================
+* Comparator
+* ==============================================================================
+* two 0.25 uA pairs compare sig - hold with refhi - reflo
+xt1    t1   nb   vss  vss  sg13_lv_nmos w=0.5u  l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xt2    t2   nb   vss  vss  sg13_lv_nmos w=0.5u  l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xa1    x    sig  t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+xb1    y    hold t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+xa2    x    reflo t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+xb2    y    refhi t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+* diode loads with a cross-coupled pair 7% wider give about 10 mV of hysteresis
+xdx    x    x    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xdy    y    y    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xkx    x    y    vdd  vdd  sg13_lv_pmos w=1.07u l=1u  ng=1 ad=0.36p  as=0.36p  pd=2.82u  ps=2.82u
+xky    y    x    vdd  vdd  sg13_lv_pmos w=1.07u l=1u  ng=1 ad=0.36p  as=0.36p  pd=2.82u  ps=2.82u
+* slows the regeneration so the latch flips over several time steps
+xcx    x    vss  cap_cmim w=4u l=4u
+xcy    y    vss  cap_cmim w=4u l=4u
+xoy    om   y    vdd  vdd  sg13_lv_pmos w=2u    l=1u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xox    cmp  x    vdd  vdd  sg13_lv_pmos w=2u    l=1u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xom    om   om   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xoc    cmp  om   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* swamps the gate Miller charge of the output gate, which otherwise makes det chatter
+xcc    cmp  vss  cap_cmim w=4u l=4u
+
+* ==============================================================================
+* Output gate
+* ==============================================================================
+* arm breaks the NMOS stack, so a floating cmp draws nothing in power-down
+xgpa   detn arm  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgpc   detn cmp  vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgnc   detn cmp  gs   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgna   gs   arm  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xop    det  detn vdd  vdd  sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.38p as=0.38p pd=2.92u ps=2.92u
+xon    det  detn vss  vss  sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.25p as=0.25p pd=2.16u ps=2.16u
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+xwbp   bp    vss cparasitic c=5f
+xwsig  sig   vss cparasitic c=10f
+xwx    x     vss cparasitic c=2f
+xwy    y     vss cparasitic c=2f
+xwom   om    vss cparasitic c=2f
+xwcmp  cmp   vss cparasitic c=2f
+xwref  refhi vss cparasitic c=3f
+xwdet  det   vss cparasitic c=3f
+xwtr   track vss cparasitic c=1f
+xwib   ib    vss cparasitic c=10f
+xwdn   detn  vss cparasitic c=1f
+.ends gw_detect

@@ -1,0 +1,121 @@
+=============
+Design review
+=============
+
+The plan of the channel was reviewed before design work began, and a second
+set of cases was raised later from the specification and the plan. The table
+keeps each failing case, its severity, the fix taken in the plan or the
+design, and the bench or run that covers it. Runs named ``review`` are make
+targets outside CI (``make review``), whose printouts are committed under
+review/results/ with the command that made them.
+
+1. Findings on the plan
+=======================
+
+The first ten findings were fixed in the plan before any circuit was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - The 50 kOhm source sees ga + gb of the input pair, about 5.4 G1, not
+       G1. With G1 = 4 uS the tone fell to 0.48 at the input and 2 mV did
+       not wake on the 100 kHz range.
+     - G1 = 1 uS, G2 = 0.5 uS, bandpass centre gain 25.
+     - trim_25k and trim_100k print the gain from the source to ``bp``
+       (gain_vv) at every corner; wake_100k at ss.
+   * - R2
+     - high
+     - The OTRA balances currents, not input voltages. The MOS-C pairs'
+       common-mode current moved both virtual grounds and damped Q.
+     - Common-mode loop on the OTRA's sinks, one inverting and one
+       non-inverting integrator.
+     - review common_mode: 1 uA into both inputs of each core OTRA
+       (0.25 uA into the preamplifier's) and the input shift; the Q rows.
+   * - R3
+     - high
+     - G was sized for 5 pF while Cp adds to it, so code 8 sat 8 to 16% low
+       and ss needed more than the top tap.
+     - 4.5 pF fixed plus 15 pF switched, Cc 0.5 pF, trim 0.70 to 1.40 in
+       4.7% steps, code 8 centred at typical.
+     - trim_* print the best code and f0 at code 8; wake_100k_untrimmed.
+   * - R4
+     - high
+     - The preamplifier's bandwidth G2/(2 pi Cc) was 159 kHz with Cc = 1 pF.
+     - Cc = 0.25 pF in the preamplifier.
+     - loops prints the preamplifier's closed-loop bandwidth (amp_bw_hz).
+   * - R5
+     - high
+     - At ss and -20 C a 1/(beta R^2) bias halves while the MOS-C
+       common-mode current rises, and the input devices cut off on peaks.
+     - Input branches biased from a replica MOS-C current.
+     - review branch_current: least current in each core input device at
+       ss -20 C and ff 85 C with 2 mV and 10 mV tones.
+   * - R6
+     - medium
+     - With ``vin`` 20 mV off ``vcm`` and 40 nA offset current the lowpass
+       node rested at 0.44 V, where the G4 pair lost its overdrive at ss.
+     - G2 = G/2, G4 = 2G, ``vin`` within 10 mV of ``vcm``, offset current
+       10 nA at most.
+     - review lowpass_rest: rest levels of ``amp``, ``bp``, ``lp`` and the
+       headroom of ``vb`` with ``vin`` at ``vcm`` plus and minus 10 mV, ss.
+   * - R7
+     - medium
+     - The valley follower conducts near the trough only, so the held level
+       sits about 36 mV above the valley and the trip moved to 146 mV.
+     - Signal follower biased at about 2.8 times the pull-up current.
+     - detect_block: trip amplitude at -20, 27 and 85 C.
+   * - R8
+     - medium
+     - With the crossover at 10 to 15 MHz, Q on the 100 kHz range rose 12 to
+       22% and reached 12.9 at 3 sigma.
+     - Crossover 22 MHz or more (Rin Cc at most 7.4 ns).
+     - loops prints each crossover; q_100k at ss and ff; q_100k_mismatch.
+   * - R9
+     - medium
+     - 34 whole-channel transients broke the CI time budget on 2 cores.
+     - Clock as an XSPICE source into the co-simulated sequencer;
+       reject_25k timed first.
+     - CI prints each bench's wall time.
+   * - R10
+     - low
+     - No bench saw the gated rail: ``rst_n`` could rise at 0.5 V.
+     - ``rst_n`` from a ``vdd_dig`` detector at 0.9 V; twenty kit flip-flops
+       on ``vdd_dig``.
+     - supply_ramp prints the ``vdd_dig`` level where ``rst_n`` rises;
+       powerdown at ff 85 C with the loaded rail.
+
+2. Cases from the second review
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - 10 nA of OTRA offset current and a 22 MHz crossover cannot both be met
+       with 4 uA input branches; a sized-for-speed mirror gives about 120 nA
+       at 3 sigma, 240 mV at the preamplifier's output.
+     - Preamplifier branches at 1 uA with long sinks and a large mirror.
+       An offset null before ``arm`` is not built.
+     - Mismatch run of the preamplifier's output rest level; the untrimmed
+       mismatch rows.
+   * - S2
+     - high
+     - The noise budget counted only the MOS-C pairs. The OTRA's sinks and
+       mirrors add about 1.3 pA/rtHz, and no row limits noise.
+     - Not fixed yet. The noise bench prints the input-referred figure.
+     - noise (vin_25k_uv, vin_100k_uv).

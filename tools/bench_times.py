@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# bench_times.py    wall time of each bench of a signoff run
+# ------------------------------------------------------------------------------
+"""Prints the wall time of every bench run under build/signoff/NAME/spec.
+
+A run's time is taken from its folder: the deck run.sp is written as the run
+starts and run.log is last written as it ends.
+"""
+
+import sys
+from pathlib import Path
+
+
+def run_seconds(run_folder):
+    deck = run_folder / "run.sp"
+    log = run_folder / "run.log"
+    if not deck.is_file() or not log.is_file():
+        raise FileNotFoundError(f"{run_folder} has no run.sp or run.log")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{run_folder}: run.log is older than run.sp")
+    return seconds
+
+
+def bench_times(spec_folder):
+    """Maps each bench to (runs, total seconds, longest seconds, longest run)."""
+    spec_folder = Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise FileNotFoundError(f"no run folder {spec_folder}")
+    times = {}
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise ValueError(f"bench {bench.name} has no runs")
+        seconds = [(run_seconds(run), run.name) for run in runs]
+        longest = max(seconds)
+        times[bench.name] = (len(runs), sum(s for s, _ in seconds), longest[0], longest[1])
+    if not times:
+        raise ValueError(f"no bench runs under {spec_folder}")
+    return times
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: bench_times.py build/signoff/NAME/report.json", file=sys.stderr)
+        return 2
+    spec_folder = Path(argv[1]).parent / "spec"
+    try:
+        times = bench_times(spec_folder)
+    except (OSError, ValueError) as error:
+        print(f"bench times: {error}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<24} {'runs':>4} {'total s':>9} {'longest s':>10}  longest run")
+    for bench, (runs, total, longest, name) in times.items():
+        print(f"{bench:<24} {runs:>4} {total:>9.0f} {longest:>10.0f}  {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
