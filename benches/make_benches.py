@@ -32,6 +32,19 @@ CODE_BITS = """\
 .param b0   = {{code - 2*floor(code/2)}}
 """
 
+CODE_PINS = """\
+vrng   rngs   0      {vdd*rng}
+rrng   rngs   range  1k
+vc3    c3s    0      {vdd*b3}
+vc2    c2s    0      {vdd*b2}
+vc1    c1s    0      {vdd*b1}
+vc0    c0s    0      {vdd*b0}
+rc3    c3s    c3     1k
+rc2    c2s    c2     1k
+rc1    c1s    c1     1k
+rc0    c0s    c0     1k
+"""
+
 ANALOG = """\
 * ==============================================================================
 * Supply, logic pins and trim code
@@ -41,17 +54,7 @@ vpwr   pwrs   0      {{vdd}}
 rpwr   pwrs   pwr    1k
 varm   arms   0      {{vdd}}
 rarm   arms   arm    1k
-vrng   rngs   0      {{vdd*rng}}
-rrng   rngs   range  1k
-vc3    c3s    0      {{vdd*b3}}
-vc2    c2s    0      {{vdd*b2}}
-vc1    c1s    0      {{vdd*b1}}
-vc0    c0s    0      {{vdd*b0}}
-rc3    c3s    c3     1k
-rc2    c2s    c2     1k
-rc1    c1s    c1     1k
-rc0    c0s    c0     1k
-
+{code_pins}
 * ==============================================================================
 * Front end: tone on vcm through 50 kOhm
 * ==============================================================================
@@ -141,7 +144,7 @@ def deck(name, about, title, body, control):
 
 def trim(tag):
     rng, target = RANGES[tag]
-    body = CODE_BITS.format(rng=rng) + "\n" + ANALOG.format(amp=AMP, core=CORE)
+    body = CODE_BITS.format(rng=rng) + "\n" + ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE)
     control = SEARCH.format(low=target / 4, high=target * 4, target=target)
     control += (
         'echo "code = $&code_best"\n'
@@ -170,7 +173,7 @@ ipl    0      lp     dc 0 ac 0
 """
     body = CODE_BITS.format(rng=0) + "\n"
     body += ".include cells/gw_amp.spice\n.include cells/gw_core.spice\n\n"
-    body += ANALOG.format(amp=AMP_OPEN, core=CORE_OPEN) + probes
+    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP_OPEN, core=CORE_OPEN) + probes
     control = (
         "* T = (i2 - v1)/(v1 - 1 - i2): v1 with the voltage probe driven, i2 the\n"
         "* probe current with the current probe driven\n"
@@ -219,7 +222,7 @@ ipl    0      lp     dc 0 ac 0
 
 
 def noise():
-    body = CODE_BITS.format(rng=0) + "\n" + ANALOG.format(amp=AMP, core=CORE)
+    body = CODE_BITS.format(rng=0) + "\n" + ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE)
     control = ""
     for index, tag in enumerate(("25k", "100k")):
         rng, target = RANGES[tag]
@@ -249,17 +252,7 @@ PINS = """\
 vdd    vdd    0      {{vdd}}
 ven    ens    0      pwl(0 0 {{ten}} 0 {{ten + 10n}} {{vdd}})
 ren    ens    en     1k
-vrng   rngs   0      {{vdd*rng}}
-rrng   rngs   range  1k
-vc3    c3s    0      {{vdd*b3}}
-vc2    c2s    0      {{vdd*b2}}
-vc1    c1s    0      {{vdd*b1}}
-vc0    c0s    0      {{vdd*b0}}
-rc3    c3s    c3     1k
-rc2    c2s    c2     1k
-rc1    c1s    c1     1k
-rc0    c0s    c0     1k
-
+{code_pins}
 * ==============================================================================
 * Front end: tone on vcm through 50 kOhm
 * ==============================================================================
@@ -285,11 +278,7 @@ SEQUENCER = """\
 * Sequencer, co-simulated
 * ==============================================================================
 xbdet  detk   det    vdd_dig 0      sg13g2_buf_1
-vclkc  clkc   0      {clock}
-aclk   clkc   clk_d  clock
-.model clock d_osc cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n
-ain    [rst_n ready detk range] [rst_d ready_d det_d range_d] tologic
+{clock}ain    [rst_n ready detk range] [rst_d ready_d det_d range_d] tologic
 .model tologic adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1n fall_delay=1n
 aseq   [rst_d clk_d ready_d det_d range_d] [pwr_d arm_d wake_d] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so"
@@ -299,6 +288,27 @@ xbpwr  pwr_i  pwr_a  vdd_dig 0      sg13g2_buf_1
 xbarm  arm_i  arm_a  vdd_dig 0      sg13g2_buf_1
 xbwake wake_i wake_a vdd_dig 0      sg13g2_buf_1
 """
+
+
+RUNNING_CLOCK = """\
+vclkc  clkc   0      0.5
+aclk   clkc   clk_d  clock
+.model clock d_osc cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=0
++ rise_delay=1n fall_delay=1n
+"""
+
+STOPPED_CLOCK = """\
+* clock stopped
+vclkc  clkc   0      0
+aclk   [clkc] [clk_d] tologic
+"""
+
+
+def chip_body(params, pins=None, clock=RUNNING_CLOCK):
+    """Top netlist, its pins and the co-simulated sequencer."""
+    pins = pins or PINS.format(code_pins=CODE_PINS)
+    body = STDCELLS + ".include cells/gatwake.spice\n\n" + params + "\n"
+    return body + pins + "\n" + CHIP + "\n" + SEQUENCER.format(clock=clock)
 
 
 def trim_copy(tag):
@@ -348,8 +358,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
     params = CODE_BITS.format(rng=rng)
     params += (f".param tone_mv = {tone_mv}\n.param ftone   = {ftone:g}\n"
                f".param ten     = 5u\n")
-    body = STDCELLS + ".include cells/gatwake.spice\n\n" + params + "\n"
-    body += PINS.format() + "\n" + CHIP + "\n" + SEQUENCER.format(clock="0.5") + "\n"
+    body = chip_body(params) + "\n"
     control = ""
     if trimmed:
         body += trim_copy(tag)
@@ -412,16 +421,7 @@ SUPPLY_RAMP = """\
 vdd    vdd    0      pwl(0 0 {{ramp}} {{vdd}})
 ven    ens    0      pwl(0 0 {{ten}} 0 {{ten + ramp}} {{vdd}})
 ren    ens    en     1k
-vrng   rngs   0      {{vdd*rng}}
-rrng   rngs   range  1k
-vc3    c3s    0      {{vdd*b3}}
-vc2    c2s    0      {{vdd*b2}}
-vc1    c1s    0      {{vdd*b1}}
-vc0    c0s    0      {{vdd*b0}}
-rc3    c3s    c3     1k
-rc2    c2s    c2     1k
-rc1    c1s    c1     1k
-rc0    c0s    c0     1k
+{code_pins}\
 efe    fe     0      vcm    0      1
 vtone  src    fe     dc 0
 rsrc   src    vin    50k
@@ -430,8 +430,8 @@ rsrc   src    vin    50k
 
 def settle():
     params = CODE_BITS.format(rng=0) + ".param ramp = 10n\n.param ten  = 5u\n"
-    body = STDCELLS + "\n" + params + "\n" + SUPPLY_RAMP.format() + "\n" + BLOCKS + "\n"
-    body += SEQUENCER.format(clock="0.5")
+    body = STDCELLS + "\n" + params + "\n" + SUPPLY_RAMP.format(code_pins=CODE_PINS) + "\n" + BLOCKS + "\n"
+    body += SEQUENCER.format(clock=RUNNING_CLOCK)
     control = (
         "save i(vsense) v(va) v(vb) v(ready)\n"
         "tran 0.1u 150u 0 0.1u\n"
@@ -458,8 +458,8 @@ def settle():
 
 def startup():
     params = CODE_BITS.format(rng=0) + ".param ramp = 1m\n.param ten  = 0\n"
-    body = STDCELLS + "\n" + params + "\n" + SUPPLY_RAMP.format() + "\n" + BLOCKS + "\n"
-    body += SEQUENCER.format(clock="0.5")
+    body = STDCELLS + "\n" + params + "\n" + SUPPLY_RAMP.format(code_pins=CODE_PINS) + "\n" + BLOCKS + "\n"
+    body += SEQUENCER.format(clock=RUNNING_CLOCK)
     control = (
         "* enable held high while the supply ramps over 1 ms\n"
         "save i(vsense)\n"
@@ -482,8 +482,7 @@ def startup():
 def power():
     params = CODE_BITS.format(rng=0)
     params += ".param tone_mv = 2\n.param ftone   = {25k*(1 + 3*rng)}\n.param ten     = 5u\n"
-    body = STDCELLS + ".include cells/gatwake.spice\n\n" + params + "\n"
-    body += PINS.format() + "\n" + CHIP + "\n" + SEQUENCER.format(clock="0.5")
+    body = chip_body(params)
     control = ""
     for tag, (rng, target) in RANGES.items():
         start, stop = 150e-6, 150e-6 + 8 / target
@@ -506,14 +505,7 @@ def power():
 def powerdown():
     params = CODE_BITS.format(rng=0)
     params += ".param tone_mv = 0\n.param ftone   = 25k\n.param ten     = 1\n"
-    body = STDCELLS + ".include cells/gatwake.spice\n\n" + params + "\n"
-    body += PINS.format() + "\n" + CHIP + "\n"
-    body += SEQUENCER.format(clock="0.5").replace(
-        "vclkc  clkc   0      0.5\naclk   clkc   clk_d  clock\n",
-        "* clock stopped\nvclkc  clkc   0      0\naclk   [clkc] [clk_d] tologic\n").replace(
-        "aclk   [clkc] [clk_d] tologic\n.model clock d_osc cntl_array=[0 1] freq_array=[1meg 1meg] "
-        "duty_cycle=0.5 init_phase=0\n+ rise_delay=1n fall_delay=1n\n",
-        "aclk   [clkc] [clk_d] tologic\n")
+    body = chip_body(params, clock=STOPPED_CLOCK)
     body += "\n* twenty kit flip-flops stand for the gated sequencer on vdd_dig\n"
     for k in range(1, 21):
         body += f"xff{k:<3} q{k:<3} qn{k:<3} 0 0 rst_n vdd_dig 0 sg13g2_dfrbp_1\n"
@@ -547,7 +539,7 @@ def review_deck(name, about, title, body, control):
 def common_mode():
     body = CODE_BITS.format(rng=0) + "\n"
     body += ".include cells/gw_amp.spice\n.include cells/gw_core.spice\n\n"
-    body += ANALOG.format(amp=AMP_SPLIT, core=CORE_SPLIT)
+    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP_SPLIT, core=CORE_SPLIT)
     body += """
 * ==============================================================================
 * Common-mode injection
@@ -589,7 +581,7 @@ in2    0      n2     dc 0 ac 0
 def branch_current():
     body = CODE_BITS.format(rng=0) + "\n.param tone_mv = 2\n"
     body += ".include cells/gw_amp.spice\n.include cells/gw_core.spice\n\n"
-    body += ANALOG.format(amp=AMP_SPLIT, core=CORE_SPLIT).replace(
+    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP_SPLIT, core=CORE_SPLIT).replace(
         "vtone  src    fe     dc 0 ac 1", "vtone  src    fe     dc 0 sin(0 {tone_mv*1m} 25k)")
     control = ""
     for tone in (2, 10):
@@ -610,7 +602,7 @@ def branch_current():
 
 def lowpass_rest():
     body = CODE_BITS.format(rng=0) + "\n.param vin_offset = 0\n"
-    body += ANALOG.format(amp=AMP, core=CORE).replace(
+    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE).replace(
         "vtone  src    fe     dc 0 ac 1", "vtone  src    fe     dc {vin_offset} ac 1")
     control = ""
     for offset in (-0.01, 0.01):
@@ -633,12 +625,11 @@ def behaviour():
     params = CODE_BITS.format(rng=0)
     params += (".param tone_mv = 100\n.param ftone   = 25k\n.param ten     = 5u\n"
                ".param toff    = 1.2m\n.param ton2    = 1.25m\n")
-    pins = PINS.format().replace(
+    pins = PINS.format(code_pins=CODE_PINS).replace(
         "ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vdd})",
         "ven    ens    0      pwl(0 0 {ten} 0 {ten + 10n} {vdd} {toff} {vdd} {toff + 10n} 0\n"
         "+                     {ton2} 0 {ton2 + 10n} {vdd})")
-    body = STDCELLS + ".include cells/gatwake.spice\n\n" + params + "\n"
-    body += pins + "\n" + CHIP + "\n" + SEQUENCER.format(clock="0.5")
+    body = chip_body(params, pins)
     control = (
         "* 100 mV at f0: wake, clear with en, wake again\n"
         "save v(wake)\n"

@@ -57,12 +57,15 @@ xa1    x    sig  t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   p
 xb1    y    hold t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 xa2    x    reflo t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 xb2    y    refhi t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
-* diode loads with a cross-coupled pair 7% wider give about 10 mV of hysteresis
+* Diode loads with a cross-coupled pair 15% narrower: gain about 7 times a
+* diode load's, no regeneration. A pair 7% wider gave 10 mV of hysteresis,
+* and its regenerative flips stopped whole-channel transients with "timestep
+* too small" (an equal pair still did), so the hysteresis is left out for now.
 xdx    x    x    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xdy    y    y    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xkx    x    y    vdd  vdd  sg13_lv_pmos w=1.07u l=1u  ng=1 ad=0.36p  as=0.36p  pd=2.82u  ps=2.82u
-xky    y    x    vdd  vdd  sg13_lv_pmos w=1.07u l=1u  ng=1 ad=0.36p  as=0.36p  pd=2.82u  ps=2.82u
-* slows the regeneration so the latch flips over several time steps
+xkx    x    y    vdd  vdd  sg13_lv_pmos w=0.85u l=1u  ng=1 ad=0.29p  as=0.29p  pd=2.38u  ps=2.38u
+xky    y    x    vdd  vdd  sg13_lv_pmos w=0.85u l=1u  ng=1 ad=0.29p  as=0.29p  pd=2.38u  ps=2.38u
+* slow the latch nodes
 xcx    x    vss  cap_cmim w=4u l=4u
 xcy    y    vss  cap_cmim w=4u l=4u
 xoy    om   y    vdd  vdd  sg13_lv_pmos w=2u    l=1u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -97,4 +100,12 @@ xwdet  det   vss cparasitic c=3f
 xwtr   track vss cparasitic c=1f
 xwib   ib    vss cparasitic c=10f
 xwdn   detn  vss cparasitic c=1f
+xwt1   t1    vss cparasitic c=2f
+xwt2   t2    vss cparasitic c=2f
+xwgs   gs    vss cparasitic c=1f
+xwpt   pt    vss cparasitic c=5f
+xwhold hold  vss cparasitic c=5f
+xwrl   reflo vss cparasitic c=3f
+xwrb   rbase vss cparasitic c=1f
+xwnb   nb    vss cparasitic c=2f
 .ends gw_detect

@@ -74,5 +74,12 @@ xwn   inn  vss  cparasitic c=10f
 xwo   out  vss  cparasitic c=10f
 xwz   z    vss  cparasitic c=5f
 xwc   o1   vss  cparasitic c=5f
+xwx   xp   vss  cparasitic c=5f
+xwk   vsk  vss  cparasitic c=2f
+xwd   cd   vss  cparasitic c=2f
+xwt   ct   vss  cparasitic c=3f
+xwb   nb   vss  cparasitic c=3f
+xwf   foot vss  cparasitic c=10f
+xwr   zc   vss  cparasitic c=2f
 
 .ends gw_otra

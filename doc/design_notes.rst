@@ -73,3 +73,123 @@ The sequencer holds the channel off at the operating point, so an AC search
 on the transient netlist sees a dead channel. The trimmed transient benches
 search the code on a second analog chain, which is unpowered before the
 transient starts.
+
+9. Power-down leakage of the OTRAs
+==================================
+
+With ``pwr`` low the channel drew 730 nA at ff, 1.32 V, 85 C (powerdown),
+against 500 nA. Two paths were found (scratch runs of each block on its own
+supply). The bias outputs floated one subthreshold VSG below vdd, so every
+consumer's PMOS mirror leaked; gw_bias now pulls each output to vdd in
+power-down. The long NMOS of the OTRAs leak about 10 nA per square with no
+gate drive, so their sources return through a short-channel footer that
+opens in power-down. Clamping the OTRA's internal nodes instead made the
+common-gate devices conduct from the clamped drains (19 nA each) and was
+dropped. The OTRAs went from 80 nA each to under 20 nA.
+
+10. Bias current of the input branches
+======================================
+
+The common-gate replica in gw_tune is diode-connected, so its drain sits
+about 0.2 V below the OTRA's common-gate drains, and the kit's drain-induced
+barrier lowering then gave the OTRA branches twice the replica's density
+(8.3 uA instead of 4 uA, 137 uW in power). The replica is now half the
+OTRA device at a quarter of its current, and the NMOS reference diode of
+the OTRA is 45% wider to bring the gain-stage currents back. Active power
+is 98 uW at typical (power).
+
+11. Power-down leakage of the bias blocks
+=========================================
+
+gw_bias drew 38.6 nA at ff and 85 C in power-down, because long NMOS with
+the drain at vdd and the gate at 0 V leak about 3 nA each there. A
+short-channel footer under every core NMOS source, opened in power-down,
+brought it to 19 nA.
+
+12. Tuning settling
+===================
+
+``va`` and ``vb`` slewed on 2 uA into their gate load and settled in about
+15 us. A boost charges both until a replica copy at 75% of the final
+current trips, which always stops short of the final level; a boost on
+``vb`` alone overshot and left ``va`` behind through the string.
+
+13. Ready flag too early at ff
+=============================
+
+``ready`` rose at 8.6 us at ff, before tuning settled at 9.6 us, because a
+timer running at 1/Ibias speeds up more than the settling does. The timer
+now trips at the bias current times the bias resistor, so its delay scales
+as R C like the settling it waits for.
+
+14. Ready glitch at enable
+==========================
+
+``ready`` pulsed at enable because a comparator node was left high in
+power-down, and its later edge coupled a 1.3% dip into the bias through a
+large load gate. The comparator nodes are clamped low in power-down and the
+logic node carries 75 fF.
+
+15. Reset detector follows VT
+=============================
+
+A MOS-only rail detector trips at a level that scales with the threshold
+voltage: ss at -20 C over typical is 1.27, so 0.9 V at typical would become
+1.14 V, above the 1.08 V supply. The trip is set to 0.82 V at typical so
+that ss still releases (1.05 V at ss, 0.51 V at ff, supply_ramp). The
+specification's 0.9 V needs a PTAT-compensated level and is listed open.
+
+16. Detector chatter and regenerative edges
+===========================================
+
+``det`` chattered at its falling edge, because the output gate's Miller
+charge fed back into the slowly swinging comparator output; 24 fF of
+cap_cmim on that node stopped it. Hysteresis fed back from ``det`` through
+a switched tap or sink made transients stop with "timestep too small" at
+about one edge in a few hundred, so the hysteresis now comes from
+cross-coupled loads inside the comparator, with 24 fF on the latch nodes.
+
+17. Detector trip over temperature
+==================================
+
+With the signal follower at 1.4 times the pull-up current the trip rose
+about 7 mV peak-to-peak from -20 to 85 C, because the valley offset grows
+with temperature. At twice the pull-up current the drift is about 3 mV at
+25 kHz. The architecture's 2.8 is not used.
+
+18. Detector leakage
+====================
+
+A wide divider switch gated from the bias line leaked 264 nA at ff and
+85 C. The switch is gated by ``arm`` and the block now leaks 38 nA.
+
+19. Operating point latched at ss
+=================================
+
+At ss, 1.08 V, -20 C the operating point of the channel on the 100 kHz range
+converges, for most codes, to a latched state with the lowpass output high
+and the bandpass output low (trim_100k). The lowpass output then drives a
+common-mode current through the G4 pairs that exceeds the bandpass OTRA's
+branch current, which cuts its common-gate input off. A transient from
+power-up settles to the proper state (bp and lp within 31 mV of vcm), so the
+latch is a second DC solution, which the AC searches at ss find. Doubling
+the branch current removed it for code 8 but not for code 4. The trim
+searches at ss are therefore unreliable, and the rows that depend on them
+are listed open.
+
+20. Transients stopped at comparator edges
+==========================================
+
+Whole-channel transients at typical stopped with "timestep too small" at
+84 to 661 us, during a flip of the detector's first comparator stage, whose
+PMOS loads were cross-coupled 7% wider than the diodes for 10 mV of
+hysteresis. A tighter relative tolerance, a shunt on every node, a larger
+gmin and MOS capacitors on the latch nodes each moved the failure to a
+later edge or another mismatch sample, and an equal cross-coupled pair
+still failed in one sample of four. Diode loads alone completed the runs
+but lost so much gain that the trip rose above 180 mV peak-to-peak. The
+cross-coupled pair is now 15% narrower than the diodes, which raises the
+gain without regeneration: all four mismatch samples of both untrimmed
+wake benches completed, and the trip is 88.0 and 88.6 mV peak-to-peak at
+25 and 100 kHz (detect_block at typical). The comparator has no hysteresis
+now, which is listed open.
