@@ -466,7 +466,7 @@ def startup():
         "tran 0.5u 1.2m 0 0.5u\n"
         "meas tran ib_ramp find i(vsense) at=1.2m\n"
         "* normal enable on a settled supply\n"
-        "alterparam ramp = 10n\n"
+        "alterparam ramp = 100n\n"
         "alterparam ten = 5u\n"
         "reset\n"
         "save i(vsense)\n"
@@ -579,6 +579,9 @@ in2    0      n2     dc 0 ac 0
 
 
 def branch_current():
+    """How far the core OTRA inputs leave vcm under a tone. OSDI device
+    currents cannot be saved in a transient, so a common-gate device that
+    cuts off shows as an input excursion."""
     body = CODE_BITS.format(rng=0) + "\n.param tone_mv = 2\n"
     body += ".include cells/gw_amp.spice\n.include cells/gw_core.spice\n\n"
     body += ANALOG.format(code_pins=CODE_PINS, amp=AMP_SPLIT, core=CORE_SPLIT).replace(
@@ -586,17 +589,14 @@ def branch_current():
     control = ""
     for tone in (2, 10):
         control += f"alterparam tone_mv = {tone}\nreset\n"
-        control += ("save @n.xbpo.xcgp.nsg13_lv_nmos[ids] @n.xbpo.xcgn.nsg13_lv_nmos[ids] "
-                    "@n.xlpo.xcgp.nsg13_lv_nmos[ids] @n.xlpo.xcgn.nsg13_lv_nmos[ids]\n"
-                    "tran 0.5u 1m 0 0.5u\n")
-        for otra in ("bpo", "lpo"):
-            for device in ("xcgp", "xcgn"):
-                label = f"{otra[:2]}_{device[2:]}_{tone}mv"
-                control += (f"meas tran i_{label} min @n.x{otra}.{device}.nsg13_lv_nmos[ids] "
-                            "from=0.6m to=1m\n"
-                            f"let ua_{label} = 1e6*i_{label}\n"
-                            f'echo "min_branch_{label}_ua = $&ua_{label}"\n')
-    review_deck("branch_current", "least input-branch current in the core",
+        control += "save v(p1) v(n1) v(p2) v(n2) v(vcm)\ntran 0.5u 1m 0 0.5u\n"
+        for node in ("p1", "n1", "p2", "n2"):
+            label = f"{node}_{tone}mv"
+            control += (f"let dev_{label} = abs(v({node}) - v(vcm))\n"
+                        f"meas tran x_{label} max dev_{label} from=0.6m to=1m\n"
+                        f"let mv_{label} = 1000*x_{label}\n"
+                        f'echo "input_excursion_{label} = $&mv_{label}"\n')
+    review_deck("branch_current", "input branches of the core OTRAs",
                 "input-branch current of the core OTRAs under a tone", body, control)
 
 

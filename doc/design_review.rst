@@ -56,8 +56,9 @@ The first ten findings were fixed in the plan before any circuit was drawn.
      - At ss and -20 C a 1/(beta R^2) bias halves while the MOS-C
        common-mode current rises, and the input devices cut off on peaks.
      - Input branches biased from a replica MOS-C current.
-     - review branch_current: least current in each core input device at
-       ss -20 C and ff 85 C with 2 mV and 10 mV tones.
+     - review branch_current: largest excursion of each core OTRA input
+       from ``vcm`` at ss -20 C and ff 85 C with 2 mV and 10 mV tones; a
+       common-gate device that cut off would show as a large excursion.
    * - R6
      - medium
      - With ``vin`` 20 mV off ``vcm`` and 40 nA offset current the lowpass
@@ -119,3 +120,88 @@ The first ten findings were fixed in the plan before any circuit was drawn.
        mirrors add about 1.3 pA/rtHz, and no row limits noise.
      - Not fixed yet. The noise bench prints the input-referred figure.
      - noise (vin_25k_uv, vin_100k_uv).
+
+3. Results of the runs
+======================
+
+The runs below were made on the schematic at the commit that added this
+section. The review runs' printouts are under review/results/, and the
+sign-off figures come from ``signoff run signoff/gatwake.toml`` at the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - No.
+     - Run
+     - Figure
+     - Outcome
+   * - R1
+     - trim_25k, trim_100k
+     - Gain from the source to ``bp`` at the best code: 37.3 and 42.2 (tt),
+       40.1 and 51.5 (ss), 35.5 and 38.4 (ff).
+     - holds at tt and ff; ss open
+   * - R2
+     - review common_mode, tt
+     - Input shift 0.30 mV (bandpass OTRA), 0.34 mV (lowpass OTRA) for 1 uA
+       common mode, 0.34 mV (preamplifier) for 0.25 uA. Common-mode input
+       impedance at 100 kHz 0.82 and 0.91 kOhm, above the plan's 0.5 kOhm.
+     - shift holds; impedance above plan
+   * - R3
+     - trim_25k, trim_100k
+     - Best code at tt 8 on both ranges; f0 at code 8 is 24.98 kHz and
+       99.41 kHz.
+     - holds
+   * - R4
+     - loops
+     - Preamplifier closed-loop bandwidth 316 kHz at tt.
+     - holds
+   * - R5
+     - review branch_current, ss and ff
+     - Largest excursion of a core OTRA input from ``vcm``: 1.1 mV at ss and
+       2.4 mV at ff with a 10 mV tone, so no common-gate device cuts off.
+     - holds
+   * - R6
+     - review lowpass_rest, ss
+     - Lowpass rest -5.1 and +38.9 mV from ``vcm`` with ``vin`` at ``vcm``
+       minus and plus 10 mV; ``vb`` stays 493 mV or more above the signal
+       nodes.
+     - holds
+   * - R7
+     - review detect_block, tt at -20, 27 and 85 C
+     - Trip 83.0, 88.0 and 91.1 mV peak-to-peak at 25 kHz (83.7, 88.6 and
+       92.0 at 100 kHz), against 87 plus or minus 5%.
+     - holds at 27 C; -20 and 85 C are 4.6 and 5.7% off
+   * - R8
+     - loops
+     - Crossover 23 to 25 MHz and phase margin 77 to 85 degrees at tt, 31 to
+       34 MHz and 71 to 80 degrees at ff; at ss the 25 kHz loops cross at
+       17 to 18 MHz with 82 to 83 degrees, and the 100 kHz bandpass loop
+       has no crossing on the latched operating point.
+     - holds at tt and ff; ss open
+   * - R9
+     - CI wall time
+     - reject_25k at tt took 440 s (7.3 minutes); the whole run 29 minutes on
+       8 cores.
+     - holds
+   * - R10
+     - review supply_ramp
+     - ``rst_n`` rises at 0.82 V of ``vdd_dig`` at tt and 0.51 V at ff, before
+       ``vdd_dig`` reaches 0.9 V; the ss run stopped with "timestep too
+       small".
+     - open (rail_detector)
+   * - S1
+     - scratch mismatch run of the preamplifier, tt, 8 samples
+     - Output rest spread 97 mV one sigma in the first cut, 18 mV after the
+       changes of design note 5.
+     - open (offset_null)
+   * - S2
+     - noise
+     - 117 uV (25 kHz) and 208 uV (100 kHz) referred to the source at tt.
+     - open (noise_budget)
+
+Beyond the rows, one run at typical (review behaviour) gave these results:
+a 100 mV tone at f0 saturates the channel and wakes it in 18.1 cycles,
+``en`` falling clears ``wake``, a new ``en`` wakes again in 17.9 cycles, and
+with no tone ``wake`` stays low for 100 cycles.

@@ -83,7 +83,6 @@ The project needs these tools on the machine.
 | signoff | the project's sign-off; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) |
-| Icarus Verilog | reset test of the sequencer |
 | Python 3 | generators of the decks and the MOS-C chains, tools and tests |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells |
 
