@@ -193,3 +193,22 @@ gain without regeneration: all four mismatch samples of both untrimmed
 wake benches completed, and the trip is 88.0 and 88.6 mV peak-to-peak at
 25 and 100 kHz (detect_block at typical). The comparator has no hysteresis
 now, which is listed open.
+
+21. Bench traps of the control language
+=======================================
+
+A ``meas`` result named like a node (``va``) shadowed ``v(va)`` in later
+measures, which then read 0; measure results now carry a suffix. In
+``.control``, ``let x = a > b`` and ``if a < b`` are read as redirections,
+not comparisons; the decks use ``gt``, ``lt`` and ``eq``. A probe's AC
+magnitude set with ``alter`` is lost at ``reset``, so the loop-gain bench
+sets it again after each one.
+
+22. Rail and reset edges without capacitance
+============================================
+
+gw_pwr's supply-ramp run stopped with "timestep too small" at the detector
+trip, because its internal nets had no capacitance; every net now carries a
+kit wire load. A bench load that stayed on after the header opened pulled
+``vdd_dig`` below 0 V and stopped the run; the load is removed before
+``en`` falls.
