@@ -124,10 +124,10 @@ The first ten findings were fixed in the plan before any circuit was drawn.
 3. Results of the runs
 ======================
 
-The runs below were made on the schematic at the commit that added this
-section. The review runs' printouts are under review/results/, and the
-sign-off figures come from ``signoff run signoff/gatwake.toml`` at the same
-commit.
+The runs below were made on the schematic. The review runs' printouts are
+under review/results/. The sign-off figures come from
+``signoff run signoff/gatwake.toml`` as .ci/run ran it on a clean clone of
+commit aeb298f.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +182,10 @@ commit.
      - holds at tt and ff; ss open
    * - R9
      - CI wall time
-     - reject_25k at tt took 440 s (7.3 minutes); the whole run 29 minutes on
-       8 cores.
-     - holds
+     - reject_25k at tt took 771 s (12.9 minutes) in the CI run of commit
+       aeb298f, where the trim search on the replica chain costs most of the
+       time beyond the transient; the whole run took 35 minutes on 8 cores.
+     - open: above the 10-minute budget
    * - R10
      - review supply_ramp
      - ``rst_n`` rises at 0.82 V of ``vdd_dig`` at tt and 0.51 V at ff, before
