@@ -16,7 +16,8 @@
 * ==============================================================================
 * pmos diode for the sunk bias current
 xpb   ib   ib   vdd  vdd  sg13_lv_pmos w=2u   l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
-* 1 uA into the nmos reference
+* 1 uA into the nmos reference, 45% wider than a unit because its copies sit
+* at higher drain voltage and the kit's DIBL raises their current
 xpr   nb   ib   vdd  vdd  sg13_lv_pmos w=2u   l=2u   ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 xnb   nb   nb   foot vss  sg13_lv_nmos w=1.45u l=4u  ng=1 ad=0.49p as=0.49p pd=3.58u  ps=3.58u
 
@@ -55,14 +56,15 @@ xccm  vsk  vss  cap_cmim w=8u l=8u
 * ==============================================================================
 * Gain stage and follower
 * ==============================================================================
-* The MOS-C pairs load out with up to 50 uS, so a follower isolates the
-* common-source node o1 and keeps its gain near 40.
+* The MOS-C pairs load out with up to 50 uS, so a follower keeps that load
+* off the common-source node o1.
 xpo   o1   z    vdd  vdd  sg13_lv_pmos w=8u   l=1u   ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xno1  o1   nb   foot vss  sg13_lv_nmos w={wo1} l=4u  ng=1 ad={wo1*0.34u} as={wo1*0.34u} pd={2*wo1+0.68u} ps={2*wo1+0.68u}
-* follower, weak inversion at wsf/1u uA, about 6 kOhm out at 6 uA
+* follower, weak inversion, about 5 uA at wsf = 6 um
 xsf   vdd  o1   out  vss  sg13_lv_nmos w=16u  l=1u   ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xno2  out  nb   foot vss  sg13_lv_nmos w={wsf} l=4u  ng=1 ad={wsf*0.34u} as={wsf*0.34u} pd={2*wsf+0.68u} ps={2*wsf+0.68u}
-* Miller capacitor, 0.5 pF in cap_cmim so Cp follows the cap corner
+* Miller capacitor in cap_cmim so Cp follows the cap corner, 0.5 pF at the
+* default cw
 xrz   zc   z    vss  rppd w=0.5u l={rzl}
 xcc   out  zc   cap_cmim w={cw} l={cw}
 

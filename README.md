@@ -56,7 +56,7 @@ The pins of the IP are listed in the table below.
 
 ## 2. Results
 
-The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run by .ci/run on a clean clone of commit aeb298f. Every figure comes from the schematic netlists (no block is drawn yet). The verdict of that run was SIGNOFF OPEN: every row that is missed or not measured stands in signoff/pending with its reason. The slow corner fails mostly through one cause, a latched operating point that the AC searches find (design note 19). Section 4 lists the other open items.
+The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run by .ci/run on a clean clone of commit aeb298f. Every figure comes from the schematic netlists (no block is drawn yet). The verdict of that run was SIGNOFF OPEN: every row that is missed or not measured stands in signoff/pending with its reason. The slow corner fails mostly through one cause, a latched operating point that the AC searches find (design note 19). signoff/pending lists the other open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
