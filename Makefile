@@ -55,6 +55,16 @@ typical: cosim
 	signoff sim $(CONFIG) wake_25k --corner $(TYPICAL)
 
 # ==============================================================================
+# Layout rules of the drawn core
+# ==============================================================================
+# Prints the LU.b and wide-metal spacing counts of the core's GDS.
+
+.PHONY: rules
+
+rules:
+	$(PYTHON) tools/layout_rules.py build/gds/gw_core.gds
+
+# ==============================================================================
 # Review runs, outside CI
 # ==============================================================================
 # Each run's printout is kept under review/results/ with the command that made
