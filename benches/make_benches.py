@@ -89,7 +89,9 @@ xlpo   vdd 0 p2 n2 lpo ib_lp vcm vcg pwr                               gw_otra""
 # Trim search
 # ==============================================================================
 # f0 is the geometric mean of the -3 dB edges, exact for a second-order
-# bandpass. The best code is the one whose f0 lies nearest the target.
+# bandpass. f0 rises with the code, so the search starts at code 8, steps
+# towards the target and stops once the target is bracketed. The best code is
+# the one whose f0 lies nearest the target.
 
 SEARCH = """\
 let code_best = 8
@@ -98,8 +100,10 @@ let f0_best = 0
 let q_best = 0
 let gain_best = 0
 let f0_code8 = 0
-let k = 0
-while k lt 16
+let step = 0
+let k = 8
+let searching = 1
+while searching gt 0
   alterparam code = $&k
   reset
   ac dec 100 {low} {high}
@@ -108,6 +112,7 @@ while k lt 16
   let gh = gmax/sqrt(2)
   let flo = -1
   let fhi = -1
+  let f0k = 0
   meas ac flo when g=gh rise=1
   meas ac fhi when g=gh fall=1
   if flo gt 0
@@ -127,7 +132,31 @@ while k lt 16
       end
     end
   end
-  let k = k + 1
+  if step eq 0
+    let step = 1
+    if f0k gt {target}
+      let step = -1
+    end
+  else
+    if f0k gt 0
+      if step gt 0
+        if f0k gt {target}
+          let searching = 0
+        end
+      else
+        if f0k lt {target}
+          let searching = 0
+        end
+      end
+    end
+  end
+  let k = k + step
+  if k lt 0
+    let searching = 0
+  end
+  if k gt 15
+    let searching = 0
+  end
 end
 """
 
@@ -153,7 +182,7 @@ def trim(tag):
         'echo "gain_vv = $&gain_best"\n'
         'echo "f0_code8_hz = $&f0_code8"\n'
     )
-    deck(f"trim_{tag}", f"f0 and Q, {tag} range, 16-code search",
+    deck(f"trim_{tag}", f"f0 and Q, {tag} range, code search",
          f"trim search of the {tag} range", body, control)
 
 
@@ -257,7 +286,7 @@ ren    ens    en     1k
 * Front end: tone on vcm through 50 kOhm
 * ==============================================================================
 efe    fe     0      vcm    0      1
-vtone  src    fe     dc 0 sin(0 {{tone_mv*1m}} {{ftone}})
+vtone  src    fe     dc 0 ac 1 sin(0 {{tone_mv*1m}} {{ftone}})
 rsrc   src    vin    50k
 """
 
@@ -311,45 +340,29 @@ def chip_body(params, pins=None, clock=RUNNING_CLOCK):
     return body + pins + "\n" + CHIP + "\n" + SEQUENCER.format(clock=clock)
 
 
-def trim_copy(tag):
-    """A second analog chain, powered only for the AC trim search."""
-    rng, target = RANGES[tag]
-    text = """\
-* ==============================================================================
-* Trim replica
-* ==============================================================================
-* The sequencer holds the channel off at the operating point, so the code is
-* searched on a second analog chain that is unpowered during the transient.
-.subckt trim_chain c3 c2 c1 c0 range bp vddt=1.2
-vpwr   pwrs   0      {{vddt}}
-rpwr   pwrs   pwr    1k
-varm   arms   0      {{vddt}}
-rarm   arms   arm    1k
-efe    fe     0      vcm    0      1
-vtone  src    fe     dc 0 ac 1
-rsrc   src    vin    50k
-vsup   vdd    0      {{vddt}}
-xbias  vdd 0 pwr vcm ready ib_tune ib_amp ib_bp ib_lp ib_det           gw_bias
-xtune  vdd 0 pwr ib_tune c3 c2 c1 c0 vcm va vb vcg                     gw_tune
-xamp   vdd 0 vin amp va vb ib_amp vcm vcg pwr                          gw_amp
-xcore  vdd 0 amp bp lp range va vb ib_bp ib_lp vcm vcg pwr            gw_core
-xdet   vdd 0 bp arm det ib_det                                         gw_detect
-.ends trim_chain
-.param trim_on = 1
-xtrim  c3 c2 c1 c0 range tbp trim_chain vddt={{vdd*trim_on}}
-"""
-    return text.format()
-
-
 def search_then_transient(tag):
+    """AC code search on the channel itself, then the transient from rest."""
     rng, target = RANGES[tag]
     search = SEARCH.format(low=target / 4, high=target * 4, target=target)
-    return search.replace("v(bp)", "v(tbp)") + (
+    return search.replace("v(bp)", "v(xchip.bp)") + (
         'echo "code = $&code_best"\n'
         "alterparam code = $&code_best\n"
-        "alterparam trim_on = 0\n"
+        "alterparam search_on = 0\n"
         "reset\n"
     )
+
+
+# The sequencer holds pwr low at the operating point, so pwr is pulled high
+# through 1 Ohm while the code is searched and released to 1 TOhm for the
+# transient.
+PWR_FORCE = """\
+* ==============================================================================
+* Bias enable held on for the code search
+* ==============================================================================
+.param search_on = 1
+vforce force  0      {vdd}
+rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
+"""
 
 
 def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
@@ -361,16 +374,32 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
     body = chip_body(params) + "\n"
     control = ""
     if trimmed:
-        body += trim_copy(tag)
+        body += PWR_FORCE
         control += search_then_transient(tag)
     stop = 5e-6 + cycles / target
     step = min(0.5e-6, 0.02 / ftone)
+    control += "save v(wake) v(xchip.bp) v(en)\n"
+    if harmonic == 1:
+        # A run ends three cycles after wake rises.
+        control += (
+            "stop when v(wake) > 0.6\n"
+            f"tran {step:g} {stop:g} 0 {step:g}\n"
+            "let t_end = time[length(time) - 1]\n"
+            f"if t_end lt {stop - step:g}\n"
+            "  delete all\n"
+            f"  let t_end = t_end + {3 / target:g}\n"
+            "  stop when time > $&t_end\n"
+            "  resume\n"
+            "end\n"
+        )
+    else:
+        control += f"tran {step:g} {stop:g} 0 {step:g}\n"
     control += (
-        "save v(wake) v(xchip.bp) v(en)\n"
-        f"tran {step:g} {stop:g} 0 {step:g}\n"
+        "let t_end = time[length(time) - 1]\n"
+        f"let t_from = t_end - {10 / target:g}\n"
         "meas tran wake_max max v(wake)\n"
-        f"meas tran bp_hi max v(xchip.bp) from={stop - 10 / target:g} to={stop:g}\n"
-        f"meas tran bp_lo min v(xchip.bp) from={stop - 10 / target:g} to={stop:g}\n"
+        "meas tran bp_hi max v(xchip.bp) from=$&t_from to=$&t_end\n"
+        "meas tran bp_lo min v(xchip.bp) from=$&t_from to=$&t_end\n"
         "let bp_pp_mv = 1000*(bp_hi - bp_lo)\n"
         'echo "bp_pp_mv = $&bp_pp_mv"\n'
     )
