@@ -34,6 +34,7 @@ class BenchTimes(unittest.TestCase):
         times = bench_times.bench_times(self.folder)
         self.assertEqual(times["wake"], (2, 120, 90, "tt"))
         self.assertEqual(times["trim"], (1, 20, 20, "tt"))
+        self.assertAlmostEqual(bench_times.core_minutes(times), 140 / 60)
 
     def test_longest_in_either_order(self):
         make_run(self.folder / "a" / "first", 0, 50)

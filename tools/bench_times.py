@@ -4,7 +4,9 @@
 """Prints the wall time of every bench run under build/signoff/NAME/spec.
 
 A run's time is taken from its folder: the deck run.sp is written as the run
-starts and run.log is last written as it ends.
+starts and run.log is last written as it ends. Every run is one ngspice
+process on one thread, so the sum of the runs' times is the run's cost in
+core-minutes.
 """
 
 import sys
@@ -40,6 +42,10 @@ def bench_times(spec_folder):
     return times
 
 
+def core_minutes(times):
+    return sum(total for _, total, _, _ in times.values()) / 60
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: bench_times.py build/signoff/NAME/report.json", file=sys.stderr)
@@ -53,6 +59,7 @@ def main(argv):
     print(f"{'bench':<24} {'runs':>4} {'total s':>9} {'longest s':>10}  longest run")
     for bench, (runs, total, longest, name) in times.items():
         print(f"{bench:<24} {runs:>4} {total:>9.0f} {longest:>10.0f}  {name}")
+    print(f"total core-minutes = {core_minutes(times):.1f}")
     return 0
 
 
