@@ -9,7 +9,7 @@ REVIEW    := review/review.toml
 TYPICAL   := tt_1p20V_27C
 PYTHON    ?= python3
 
-.PHONY: all cosim generated test typical signoff review clean
+.PHONY: all cosim generated test typical signoff review crossings clean
 
 all: cosim
 
@@ -57,9 +57,13 @@ typical: cosim
 # ==============================================================================
 # Layout rules of the drawn core
 # ==============================================================================
-# Prints the LU.b and wide-metal spacing counts of the core's GDS.
+# layout draws the core's GDS and its picture from the kit's PCells. rules
+# prints the LU.b and wide-metal spacing counts of that GDS.
 
-.PHONY: rules
+.PHONY: layout rules
+
+layout:
+	$(PYTHON) layout/gw_core.py
 
 rules:
 	$(PYTHON) tools/layout_rules.py build/gds/gw_core.gds
@@ -92,6 +96,20 @@ review: cosim
 	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
 	  echo "$$out"; \
 	done
+
+# Each block's shortest bench at the crossings of supply, temperature and the
+# resistor and capacitor corners that the specification's corners leave out.
+CROSSINGS := ss_1p08V_85C ff_1p08V_85C ss_1p08V_m20C_bcs ff_1p32V_85C_wcs
+CROSSING_BENCHES := trim_25k trim_100k bias_block tune_block detect_block
+
+crossings: cosim
+	mkdir -p review/results/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  out=review/results/crossings/$$bench.$$corner.txt; \
+	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0" > $$out; \
+	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
+	  echo "$$out"; \
+	done; done
 
 clean:
 	rm -rf build

@@ -26,6 +26,10 @@ vtone  in     fe     dc 0 ac 1
 * ==============================================================================
 * Blocks
 * ==============================================================================
+* The bias and tuning blocks are not drawn, so they come in as schematics
+* and feed the drawn core like a fixture.
+.include cells/gw_bias.spice
+.include cells/gw_tune.spice
 xbias  vdd 0 pwr vcm ready ib_tune ib_amp ib_bp ib_lp ib_det           gw_bias
 xtune  vdd 0 pwr ib_tune c3 c2 c1 c0 vcm va vb vcg                     gw_tune
 xcore  vdd 0 in bp lp range va vb ib_bp ib_lp vcm vcg pwr             gw_core

@@ -205,7 +205,9 @@ ipl    0      lp     dc 0 ac 0
     body += ANALOG.format(code_pins=CODE_PINS, amp=AMP_OPEN, core=CORE_OPEN) + probes
     control = (
         "* T = (i2 - v1)/(v1 - 1 - i2): v1 with the voltage probe driven, i2 the\n"
-        "* probe current with the current probe driven\n"
+        "* probe current with the current probe driven. The gain margin is read\n"
+        "* at the largest |T| beyond crossover where the phase is below -180\n"
+        "* degrees, or at 1 GHz, a lower bound, where the phase never gets there.\n"
         "alter vtone acmag=0\n"
     )
     runs = (("amp", "vpa", "ipa", "amp", None),
@@ -234,6 +236,16 @@ ipl    0      lp     dc 0 ac 0
             f"meas ac pc_{tag} find tp_{tag} when tm_{tag}=1 fall=last\n"
             f"let pm_{tag}_deg = 180 + pc_{tag}\n"
             f'echo "pm_{tag}_deg = $&pm_{tag}_deg"\n'
+            f"let df = real(frequency) - fc_{tag}_hz\n"
+            f"let dp = tp_{tag} + 180\n"
+            "let beyond = 0.5*(1 + df/(abs(df) + 1e-30))\n"
+            "let below = 0.5*(1 - dp/(abs(dp) + 1e-30))\n"
+            f"let tm180 = vecmax(tm_{tag}*beyond*below)\n"
+            "if tm180 eq 0\n"
+            f"  let tm180 = tm_{tag}[length(tm_{tag}) - 1]\n"
+            "end\n"
+            f"let gm_{tag}_db = -20*log10(tm180)\n"
+            f'echo "gm_{tag}_db = $&gm_{tag}_db"\n'
         )
         plot += 1
     control += (

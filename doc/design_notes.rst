@@ -212,3 +212,34 @@ trip, because its internal nets had no capacitance; every net now carries a
 kit wire load. A bench load that stayed on after the header opened pulled
 ``vdd_dig`` below 0 V and stopped the run; the load is removed before
 ``en`` falls.
+
+23. Output current limit against the latch
+==========================================
+
+A PMOS mirror of the bias in the OTRA follower's drain was tried against the
+latched state of note 19. At 14 um it carried only 5% more than the
+follower's sink at ss and -20 C, so the output stage starved and no code of
+the 100 kHz range resonated. Between 18 and 28 um the latched state did not
+go away but changed shape, with the gain stage at the rail and the output
+at the balance of limit and sink, and the codes that resonated at ss varied
+with the width. The limit was removed. The attempts are recorded with the
+row f0_100k.
+
+24. Operating point printed before an AC run
+============================================
+
+At ss, an ``op`` followed by ``ac`` in one deck gave a lowpass DC gain of
+0.012 where a DC sweep around the same operating point gave 2.2, and the
+same AC run without the preceding ``op`` gave 2.2 as well. A deck that
+needs both must run the AC analysis first.
+
+25. Trim replica in the transients
+==================================
+
+The trimmed wake and reject benches searched the code on a second analog
+chain that stayed in the netlist, unpowered, through the transient, which
+made each run six times slower than with a fixed code. The search now runs
+on the channel itself with ``pwr`` pulled up through 1 Ohm, which is
+released to 1 TOhm before the transient, and it starts at code 8 and stops
+once the target is bracketed. wake_25k at typical took 35 s instead of
+550 to 750 s and woke in 18.04 cycles at code 8, as before.
