@@ -2,12 +2,13 @@
 # Makefile    builds, checks and runs the gatwake channel
 # ------------------------------------------------------------------------------
 
-COSIM_DIR := build/cosim
-RTL       := rtl/gw_seq.sv rtl/gw_seq_cosim.v
-CONFIG    := signoff/gatwake.toml
-REVIEW    := review/review.toml
-TYPICAL   := tt_1p20V_27C
-PYTHON    ?= python3
+COSIM_DIR   := build/cosim
+RTL         := rtl/gw_seq.sv rtl/gw_seq_cosim.v
+CONFIG      := signoff/gatwake.toml
+CORE_CONFIG := signoff/gw_core.toml
+REVIEW      := review/review.toml
+TYPICAL     := tt_1p20V_27C
+PYTHON      ?= python3
 
 .PHONY: all cosim generated test typical signoff review crossings clean
 
@@ -42,16 +43,20 @@ generated:
 # Sign-off
 # ==============================================================================
 
-signoff: cosim
+signoff: cosim layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-test: generated cosim
+test: generated cosim layout
 	$(PYTHON) -m unittest discover -s tests -v
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  $(PYTHON) tools/bench_times.py build/signoff/gatwake/report.json || status=1; \
+	$(PYTHON) tools/layout_rules.py build/gds/gw_core.gds
+	@status=0; signoff run $(CORE_CONFIG) || status=$$?; \
+	  signoff run $(CONFIG) || status=$$?; \
+	  $(PYTHON) tools/bench_times.py build/signoff/gw_core/report.json \
+	    build/signoff/gatwake/report.json || status=1; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-typical: cosim
+typical: cosim layout
 	signoff sim $(CONFIG) wake_25k --corner $(TYPICAL)
 
 # ==============================================================================

@@ -22,10 +22,10 @@ xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
 * ==============================================================================
 * G1c = 25 G3 = 8.7 uS, centre gain 25
 xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.14u l=10u
-* G3 about G/9, three thirds of a unit in series. Drawn 10% narrower than
+* G3 about G/9, three thirds of a unit in series. Drawn 11% narrower than
 * G/9 because the OTRAs add damping on the 25 kHz range and take it away on
 * the 100 kHz one; Q = 8.4 and 9.8 at typical
-xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.232u l=10u
+xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.23u  l=10u
 * G4 = 2G, two units in parallel
 xg4a  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
 xg4b  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
@@ -82,17 +82,5 @@ xtie1 s1   range  vsg  vss  sg13_lv_nmos w=0.15u l=2u   ng=1 ad=0.05p as=0.05p p
 xtie2 s2   range  vsg  vss  sg13_lv_nmos w=0.15u l=2u   ng=1 ad=0.05p as=0.05p pd=0.98u  ps=0.98u
 xinp  rangeb range vdd vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u  ps=2.68u
 xinn  rangeb range vss vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u  ps=1.68u
-
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-xwbp  bp   vss  cparasitic c=40f
-xwlp  lp   vss  cparasitic c=40f
-xwp1  p1   vss  cparasitic c=20f
-xwn1  n1   vss  cparasitic c=30f
-xwp2  p2   vss  cparasitic c=20f
-xwn2  n2   vss  cparasitic c=30f
-xws1  s1   vss  cparasitic c=20f
-xws2  s2   vss  cparasitic c=20f
 
 .ends gw_core_net

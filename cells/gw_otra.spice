@@ -68,20 +68,4 @@ xno2  out  nb   foot vss  sg13_lv_nmos w={wsf} l=4u  ng=1 ad={wsf*0.34u} as={wsf
 xrz   zc   z    vss  rppd w=0.5u l={rzl}
 xcc   out  zc   cap_cmim w={cw} l={cw}
 
-* ==============================================================================
-* Wire loads
-* ==============================================================================
-xwp   inp  vss  cparasitic c=10f
-xwn   inn  vss  cparasitic c=10f
-xwo   out  vss  cparasitic c=10f
-xwz   z    vss  cparasitic c=5f
-xwc   o1   vss  cparasitic c=5f
-xwx   xp   vss  cparasitic c=5f
-xwk   vsk  vss  cparasitic c=2f
-xwd   cd   vss  cparasitic c=2f
-xwt   ct   vss  cparasitic c=3f
-xwb   nb   vss  cparasitic c=3f
-xwf   foot vss  cparasitic c=10f
-xwr   zc   vss  cparasitic c=2f
-
 .ends gw_otra

@@ -47,19 +47,22 @@ def core_minutes(times):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: bench_times.py build/signoff/NAME/report.json", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: bench_times.py build/signoff/NAME/report.json ...", file=sys.stderr)
         return 2
-    spec_folder = Path(argv[1]).parent / "spec"
-    try:
-        times = bench_times(spec_folder)
-    except (OSError, ValueError) as error:
-        print(f"bench times: {error}", file=sys.stderr)
-        return 1
-    print(f"{'bench':<24} {'runs':>4} {'total s':>9} {'longest s':>10}  longest run")
-    for bench, (runs, total, longest, name) in times.items():
-        print(f"{bench:<24} {runs:>4} {total:>9.0f} {longest:>10.0f}  {name}")
-    print(f"total core-minutes = {core_minutes(times):.1f}")
+    total = 0.0
+    for report in argv[1:]:
+        spec_folder = Path(report).parent / "spec"
+        try:
+            times = bench_times(spec_folder)
+        except (OSError, ValueError) as error:
+            print(f"bench times: {error}", file=sys.stderr)
+            return 1
+        print(f"{'bench':<24} {'runs':>4} {'total s':>9} {'longest s':>10}  longest run")
+        for bench, (runs, seconds, longest, name) in times.items():
+            print(f"{bench:<24} {runs:>4} {seconds:>9.0f} {longest:>10.0f}  {name}")
+        total += core_minutes(times)
+    print(f"total core-minutes = {total:.1f}")
     return 0
 
 
