@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim generated test typical signoff review crossings clean
+.PHONY: all cosim generated test typical signoff review crossings robustness clean
 
 all: cosim
 
@@ -113,6 +113,20 @@ crossings: cosim
 	  out=review/results/crossings/$$bench.$$corner.txt; \
 	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0" > $$out; \
 	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
+	  echo "$$out"; \
+	done; done
+
+# Whole-channel wake for each stimulus case of the robustness decks, with the
+# code that the search finds at each corner.
+ROBUSTNESS_CORNERS := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
+ROBUSTNESS_CASES   := 0,1,2,3,4,5,6,7,8,9,10,11,12
+
+robustness: cosim
+	mkdir -p review/results/robustness
+	@for corner in $(ROBUSTNESS_CORNERS); do for bench in robustness_25k robustness_100k; do \
+	  out=review/results/robustness/$$bench.$$corner.txt; \
+	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --at case=$(ROBUSTNESS_CASES)" > $$out; \
+	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --at case=$(ROBUSTNESS_CASES) >> $$out 2>&1 || true; \
 	  echo "$$out"; \
 	done; done
 

@@ -1,6 +1,6 @@
-detect_block: trip amplitude, edge count and current of gw_detect
+detect_block: trip, release, droop, edge count and current of gw_detect
 * ------------------------------------------------------------------------------
-* detect_block.sp    trip, edges and current of the detector
+* detect_block.sp    trip, release, droop and edges of the detector
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
@@ -39,51 +39,94 @@ xwl   det  0    cparasitic c=5f
 
 .control
 set num_threads=1
-save v(bp) v(det) i(vdd)
+save v(vdd) v(bp) v(det) v(xdut.hold) i(vdd)
 
 * ==============================================================================
-* Trip amplitude
+* Trip, release and droop
 * ==============================================================================
-* The amplitude rises from 72 to 104 mV peak-to-peak (times vdd/1.2) over 1.8 ms,
-* slowly against the hold node's settling, so the held valley is at equilibrium
-* at the trip. A trip at the start of the ramp means it lies below the range.
+* The amplitude rises from 68 to 112 mV peak-to-peak (times vdd/1.2) over
+* 1.8 ms, slowly against the hold node's settling, so the held valley is at
+* equilibrium at the trip. A trip at the start of the ramp means it lies below
+* the range. The trip is the amplitude of the first cycle that toggles det.
+* The hysteresis is the step of the held valley while det is high, read in a
+* cycle about 10 mV peak-to-peak above the trip, and the release is the trip
+* less that step. Edges on the slopes of the tone would add the comparator's
+* delay to both. Droop is the rise of the held valley over the cycle before the
+* trip, including the valley's fall with the ramp (under 0.5 mV).
+* The input-referred trip divides the half amplitude by the channel's gain at
+* f0 from the 50 kOhm source, 39 on the 25 kHz range and 37 on the 100 kHz
+* range (gatwake architecture, section 4.1).
 foreach fk 25 100
   alterparam fk = $fk
-  alterparam a0 = 0.036
-  alterparam a1 = 0.052
+  alterparam a0 = 0.034
+  alterparam a1 = 0.056
   alterparam clip = 10
   alterparam follow = 1
   reset
   if $fk < 50
-    tran 0.4u 2.8m 0 0.4u
+    tran 0.2u 2.8m 0 0.2u
+    let gain = 39
   else
-    tran 0.25u 2.8m 0 0.25u
+    tran 0.1u 2.8m 0 0.1u
+    let gain = 37
   end
   let period = 1e-3/$fk
+
+  * trip cycle
   meas tran ttrip when v(det)=0.6 rise=1 td=0.6m
   let tstart = ttrip - period
   meas tran bphi max v(bp) from=$&tstart to=$&ttrip
   meas tran bplo min v(bp) from=$&tstart to=$&ttrip
   let trip = (bphi - bplo)*1000
+  let trip_in = trip/2/gain
+
+  * droop of the held valley
+  let tdroop0 = ttrip - 1.25*period
+  let tdroop1 = ttrip - 0.25*period
+  meas tran holdhi max v(xdut.hold) from=$&tdroop0 to=$&tdroop1
+  meas tran holdlo min v(xdut.hold) from=$&tdroop0 to=$&tdroop1
+  let droop = (holdhi - holdlo)*1000
+
+  * hysteresis step of the held valley, 10 mV peak-to-peak above the trip
+  let supply = v(vdd)[0]
+  let rate = 2*(0.056 - 0.034)*(supply/1.2)/1.8e-3
+  let tlevel = ttrip + 0.010/rate
+  if tlevel gt 2.6e-3
+    let tlevel = 2.6e-3
+  end
+  meas tran tup when v(det)=0.6 rise=1 td=$&tlevel
+  meas tran tdown when v(det)=0.6 fall=1 td=$&tup
+  meas tran holdup find v(xdut.hold) at=$&tup
+  meas tran holdstep min v(xdut.hold) from=$&tup to=$&tdown
+  let hyst = (holdup - holdstep)*1000
+  let release = trip - hyst
+
+  * edges per cycle after the trip
   let dig = v(det) gt 0.6
   let n = length(dig)
   let rise = dig[1,n-1] and not dig[0,n-2]
   let tt = time[1,n-1]
   let win = (tt gt ttrip + period/2) and (tt lt ttrip + 20.5*period)
   let after = mean(rise and win)*length(rise)
+
   echo "trip_{$fk}k_mvpp = $&trip"
+  echo "trip_{$fk}k_in_mv = $&trip_in"
+  echo "release_{$fk}k_mvpp = $&release"
+  echo "hysteresis_{$fk}k_mv = $&hyst"
+  echo "droop_{$fk}k_mv = $&droop"
   echo "edges_after_trip_{$fk}k = $&after"
-  set trip$fk = $&trip
+  set trip$fk = $&trip_in
   destroy all
 end
-let dev25 = abs($trip25 - 87)
-let dev100 = abs($trip100 - 87)
-if dev25 > dev100
-  let trip = $trip25
+let trip_lo = $trip25
+let trip_hi = $trip25
+if $trip100 lt $trip25
+  let trip_lo = $trip100
 else
-  let trip = $trip100
+  let trip_hi = $trip100
 end
-echo "trip_mvpp = $&trip"
+echo "trip_in_min_mv = $&trip_lo"
+echo "trip_in_max_mv = $&trip_hi"
 
 * ==============================================================================
 * Edges per tone cycle

@@ -313,7 +313,9 @@ xchip  vdd 0 en range c3 c2 c1 c0 vin vcm wake vdd_dig rst_n ready det
 # The clock drives only the co-simulated sequencer, so it is an XSPICE
 # oscillator and adds no analog time steps. Its outputs reach the analog pins
 # through bridges and kit buffers on the gated rail; det enters through a kit
-# buffer.
+# buffer. d_cosim cannot step back, so its outputs leave 20 ns after the event
+# and the bridges ramp over 200 ns: with 1 ns of each, a step rejected at the
+# power-up edge fell behind the co-simulator's time and the run stopped.
 SEQUENCER = """\
 * ==============================================================================
 * Sequencer, co-simulated
@@ -322,9 +324,9 @@ xbdet  detk   det    vdd_dig 0      sg13g2_buf_1
 {clock}ain    [rst_n ready detk range] [rst_d ready_d det_d range_d] tologic
 .model tologic adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1n fall_delay=1n
 aseq   [rst_d clk_d ready_d det_d range_d] [pwr_d arm_d wake_d] sequencer
-.model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so"
+.model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so" delay=20n
 aout   [pwr_d arm_d wake_d] [pwr_a arm_a wake_a] toanalog
-.model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
+.model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=200n t_fall=200n
 xbpwr  pwr_i  pwr_a  vdd_dig 0      sg13g2_buf_1
 xbarm  arm_i  arm_a  vdd_dig 0      sg13g2_buf_1
 xbwake wake_i wake_a vdd_dig 0      sg13g2_buf_1
@@ -696,6 +698,61 @@ def behaviour():
                 "channel behaviour beyond the rows, 25 kHz range", body, control)
 
 
+# Stimuli beyond the benches' own, one change at a time from 2 mV at f0
+# through 50 kOhm: source 5 and 20 kOhm, vin 10 mV above and below vcm, tone
+# 1.5, 10 and 100 mV, 0.9, 0.97, 1.03 and 1.1 f0, and 10 mV at 3 f0 beside the
+# tone.
+STIMULI = """\
+.param case    = 0
+.param rs      = {{case == 1 ? 5k : case == 2 ? 20k : 50k}}
+.param vofs    = {{case == 3 ? 10m : case == 4 ? -10m : 0}}
+.param tone_mv = {{case == 5 ? 1.5 : case == 6 ? 100 : case == 7 ? 10 : 2}}
+.param ratio   = {{case == 8 ? 0.9 : case == 9 ? 0.97 : case == 10 ? 1.03 : case == 11 ? 1.1 : 1}}
+.param int_mv  = {{case == 12 ? 10 : 0}}
+.param ftone   = {{ratio*{target:g}}}
+.param ten     = 5u
+"""
+
+
+def robustness(tag):
+    """Whole-channel wake for each stimulus case, best code of the corner."""
+    rng, target = RANGES[tag]
+    params = CODE_BITS.format(rng=rng) + STIMULI.format(target=target)
+    pins = PINS.format(code_pins=CODE_PINS).replace(
+        "vtone  src    fe     dc 0 ac 1 sin(0 {tone_mv*1m} {ftone})\n"
+        "rsrc   src    vin    50k",
+        "vtone  tone   fe     dc {vofs} ac 1 sin(0 {tone_mv*1m} {ftone})\n"
+        f"vint   src    tone   dc 0 sin(0 {{int_mv*1m}} {3 * target:g})\n"
+        "rsrc   src    vin    {rs}")
+    body = chip_body(params, pins) + "\n" + PWR_FORCE
+    cycles = 45
+    stop = 5e-6 + cycles / target
+    step = min(0.5e-6, 0.02 / (3 * target))
+    control = search_then_transient(tag) + (
+        "save v(wake) v(xchip.bp)\n"
+        "stop when v(wake) > 0.6\n"
+        f"tran {step:g} {stop:g} 0 {step:g}\n"
+        "let t_end = time[length(time) - 1]\n"
+        f"if t_end lt {stop - step:g}\n"
+        "  delete all\n"
+        f"  let t_end = t_end + {3 / target:g}\n"
+        "  stop when time > $&t_end\n"
+        "  resume\n"
+        "end\n"
+        "meas tran wake_max max v(wake)\n"
+        f"let wake_cycles = {cycles}\n"
+        "if wake_max gt 0.6\n"
+        "  meas tran t_wake when v(wake)=0.6 rise=1\n"
+        f"  let wake_cycles = (t_wake - 5u)*{target:g}\n"
+        "end\n"
+        'echo "wake_cycles = $&wake_cycles"\n'
+        "let t_end = time[length(time) - 1]\n"
+        'echo "end_us = $&t_end"\n'
+    )
+    review_deck(f"robustness_{tag}", f"wake under other stimuli, {tag} range",
+                f"whole-channel wake under other stimuli, {tag} range", body, control)
+
+
 def main():
     trim("25k")
     trim("100k")
@@ -718,6 +775,8 @@ def main():
     branch_current()
     lowpass_rest()
     behaviour()
+    robustness("25k")
+    robustness("100k")
 
 
 if __name__ == "__main__":
