@@ -313,9 +313,7 @@ xchip  vdd 0 en range c3 c2 c1 c0 vin vcm wake vdd_dig rst_n ready det
 # The clock drives only the co-simulated sequencer, so it is an XSPICE
 # oscillator and adds no analog time steps. Its outputs reach the analog pins
 # through bridges and kit buffers on the gated rail; det enters through a kit
-# buffer. d_cosim cannot step back, so its outputs leave 20 ns after the event
-# and the bridges ramp over 200 ns: with 1 ns of each, a step rejected at the
-# power-up edge fell behind the co-simulator's time and the run stopped.
+# buffer.
 SEQUENCER = """\
 * ==============================================================================
 * Sequencer, co-simulated
@@ -324,9 +322,9 @@ xbdet  detk   det    vdd_dig 0      sg13g2_buf_1
 {clock}ain    [rst_n ready detk range] [rst_d ready_d det_d range_d] tologic
 .model tologic adc_bridge in_low={{0.3*vdd}} in_high={{0.7*vdd}} rise_delay=1n fall_delay=1n
 aseq   [rst_d clk_d ready_d det_d range_d] [pwr_d arm_d wake_d] sequencer
-.model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so" delay=20n
+.model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so"
 aout   [pwr_d arm_d wake_d] [pwr_a arm_a wake_a] toanalog
-.model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=200n t_fall=200n
+.model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
 xbpwr  pwr_i  pwr_a  vdd_dig 0      sg13g2_buf_1
 xbarm  arm_i  arm_a  vdd_dig 0      sg13g2_buf_1
 xbwake wake_i wake_a vdd_dig 0      sg13g2_buf_1

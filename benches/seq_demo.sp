@@ -92,8 +92,8 @@ xbufw  wake_i  wake_a  vdd_dig vss sg13g2_buf_1
 .model gate_model      d_and(rise_delay=1n fall_delay=1n input_load=1f)
 .model sense_model     adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1n fall_delay=1n)
 .model drive_model     dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f
-+                            t_rise=200n t_fall=200n)
-.model sequencer_model d_cosim(simulation="$ROOT/build/cosim/gw_seq_cosim.so" delay=20n)
++                            t_rise=1n t_fall=1n)
+.model sequencer_model d_cosim(simulation="$ROOT/build/cosim/gw_seq_cosim.so" delay=1n)
 
 .control
 set num_threads=1

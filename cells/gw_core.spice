@@ -22,10 +22,10 @@ xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
 * ==============================================================================
 * G1c = 25 G3 = 8.7 uS, centre gain 25
 xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.14u l=10u
-* G3 about G/9, three thirds of a unit in series. Drawn 11% narrower than
-* G/9 because the OTRAs add damping on the 25 kHz range and take it away on
-* the 100 kHz one; Q = 8.4 and 9.8 at typical
-xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.23u  l=10u
+* G3 about G/9, three thirds of a unit in series, 7% narrower than G/9.
+* The OTRAs add damping on the 25 kHz range and take it away on the
+* 100 kHz one, so Q sits between the two ranges' limits at ss.
+xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.24u  l=10u
 * G4 = 2G, two units in parallel
 xg4a  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
 xg4b  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u

@@ -243,3 +243,29 @@ on the channel itself with ``pwr`` pulled up through 1 Ohm, which is
 released to 1 TOhm before the transient, and it starts at code 8 and stops
 once the target is bracketed. wake_25k at typical took 35 s instead of
 550 to 750 s and woke in 18.04 cycles at code 8, as before.
+
+26. Transients stopped at the power-up edge
+===========================================
+
+With the extracted core, five whole-channel runs of one CI run stopped with
+"timestep too small", four of them within 2 us of the clock edge that
+raises ``pwr`` and one in start-up at ss. Each was preceded by "XSPICE time
+is behind vtime": an analog step was rejected after d_cosim had advanced,
+and d_cosim cannot step back. Rerun alone, the five decks completed with
+20 ns of output delay on d_cosim and 200 ns bridge edges. The next whole
+run with those values, which also had the reworked detector, stopped in 11
+runs, 90 ns into the ``pwr`` ramp, and all ten of those that were rerun
+alone with 1 ns values completed. Whether a run stops depends on the exact
+step sequence, so the bridge values only move the failures around. The
+benches keep 1 ns, and the cause stays open with the robustness grid.
+
+27. Wire loads and the drawn core
+=================================
+
+The core and OTRA schematics carried ideal wire capacitors, which LVS
+cannot match, so they were removed once the core was drawn and every row
+runs on its extracted netlist. The layout's own coupling raised Q: the idle
+capacitor banks coupled about 70 fF into the virtual grounds until the
+array channels and trunks were reordered with vss between them. On the
+extracted core Q of the 100 kHz range read 10.5 at tt and 12.3 at ss with
+G3 at 0.23 um, and G3 is now 0.24 um.
