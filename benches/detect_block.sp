@@ -94,6 +94,9 @@ foreach fk 25 100
   if tlevel gt 2.6e-3
     let tlevel = 2.6e-3
   end
+  * start from a trough, as a search that starts near an edge can return the
+  * edge before it
+  let tlevel = (floor(tlevel/period - 0.75) + 1.75)*period
   meas tran tup when v(det)=0.6 rise=1 td=$&tlevel
   meas tran tdown when v(det)=0.6 fall=1 td=$&tup
   meas tran holdup find v(xdut.hold) at=$&tup

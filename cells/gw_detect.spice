@@ -13,20 +13,33 @@ xnb    nb   nb   vss  vss  sg13_lv_nmos w=1u    l=2u  ng=1 ad=0.34p  as=0.34p  p
 * bias decoupling keeps comparator edges off the mirrors
 xcib   ib   vdd  cap_cmim w=8u l=8u
 xcnb   nb   vss  cap_cmim w=8u l=8u
-* trickle line of about 15 nA; the pull-up takes 1/10 of it
+* trickle line of about 43 nA (29 to 57 nA over corners); the pull-up takes
+* 1/50 of it and each follower 8/50
 xnt    pt   nb   vss  vss  sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u  ps=0.98u
-xpt    pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xpt1   pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xpt2   pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xpt3   pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xpt4   pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xpt5   pt   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
 
 * ==============================================================================
 * Followers
 * ==============================================================================
-* valley follower, about 2 nA pull-up into 10 pF, so about 8 mV of droop in 40 us
+* valley follower, 0.7 to 1.6 nA pull-up into 10 pF; the follower conducts
+* over part of each cycle, so the droop stays under 3 mV in 40 us
 xpu    hold pt   vdd  vdd  sg13_lv_pmos w=1u    l=10u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xfh    vss  bp   hold hold sg13_lv_pmos w=4u    l=1u  ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 xch1   hold vss  cap_cmim w=41u l=41u
 xch2   hold vss  cap_cmim w=41u l=41u
 xch3   hold vss  cap_cmim w=41u l=41u
 xch4   hold vss  cap_cmim w=41u l=41u
+* Hysteresis: while det is high the held valley steps down by vdd times
+* 84 fF over 10.2 pF, about 10 mV, so the step is a supply ratio like the
+* threshold. It follows det through 400 kOhm and 0.6 pF, about 250 ns, well
+* behind the comparator's edge, so no loop regenerates within a time step.
+xrh    detn hyst vss  rppd w=0.5u l=770u
+xchf   hyst vss  cap_cmim w=18.5u l=18.5u
+xchc   hyst hold cap_cmim w=7.5u l=7.5u
 
 * signal follower, four follower units at twice the pull-up density; the ratio
 * of 2 cancels the temperature drift of the valley offset at the trip
@@ -40,12 +53,21 @@ xts    hold  arm  track vdd  sg13_lv_pmos w=0.15u l=2u  ng=1 ad=0.051p as=0.051p
 * ==============================================================================
 * Threshold divider
 * ==============================================================================
-* about 1 uA; refhi - reflo is 0.0625 vdd
-xrt    vdd    refhi  vss  rppd w=0.5u l=1297.5u
-xrv    refhi  reflo  vss  rppd w=0.5u l=144.2u
-xrb    reflo  rbase  vss  rppd w=0.5u l=865.4u
+* about 1 uA; divhi - divlo is 0.0563 vdd, centred at vdd/4 near the rest
+* level of bp
+xrt    vdd    divhi  vss  rppd w=0.5u l=1665.3u
+xrv    divhi  divlo  vss  rppd w=0.5u l=130.0u
+xrb    divlo  rbase  vss  rppd w=0.5u l=511.8u
 * divider runs only while armed, which also keeps it off in power-down
 xrs    rbase  arm    vss  vss  sg13_lv_nmos w=1u  l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The references pass through copies of the signal follower, so both pairs
+* sit at one common mode at every corner. With the divider fed straight in, the
+* pairs' common modes parted by up to 0.15 V and the trip moved 10% with the
+* process.
+xsh    refhi pt   vdd  vdd  sg13_lv_pmos w=8u    l=10u ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
+xfrh   vss  divhi refhi refhi sg13_lv_pmos w=16u l=1u  ng=1 ad=5.44p  as=5.44p  pd=32.68u ps=32.68u
+xsl    reflo pt   vdd  vdd  sg13_lv_pmos w=8u    l=10u ng=1 ad=2.72p  as=2.72p  pd=16.68u ps=16.68u
+xfrl   vss  divlo reflo reflo sg13_lv_pmos w=16u l=1u  ng=1 ad=5.44p  as=5.44p  pd=32.68u ps=32.68u
 
 * ==============================================================================
 * Comparator
@@ -58,9 +80,9 @@ xb1    y    hold t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   p
 xa2    x    reflo t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 xb2    y    refhi t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 * Diode loads with a cross-coupled pair 15% narrower: gain about 7 times a
-* diode load's, no regeneration. A pair 7% wider gave 10 mV of hysteresis,
-* and its regenerative flips stopped whole-channel transients with "timestep
-* too small" (an equal pair still did), so the hysteresis is left out for now.
+* diode load's, no regeneration. The hysteresis is the step on the hold node,
+* because a cross-coupled pair wide enough for it stopped whole-channel
+* transients at its regenerative flips.
 xdx    x    x    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xdy    y    y    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xkx    x    y    vdd  vdd  sg13_lv_pmos w=0.85u l=1u  ng=1 ad=0.29p  as=0.29p  pd=2.38u  ps=2.38u
@@ -108,4 +130,7 @@ xwhold hold  vss cparasitic c=5f
 xwrl   reflo vss cparasitic c=3f
 xwrb   rbase vss cparasitic c=1f
 xwnb   nb    vss cparasitic c=2f
+xwhy   hyst  vss cparasitic c=2f
+xwdh   divhi vss cparasitic c=3f
+xwdl   divlo vss cparasitic c=3f
 .ends gw_detect

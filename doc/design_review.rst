@@ -206,3 +206,119 @@ Beyond the rows, one run at typical (review behaviour) gave these results:
 a 100 mV tone at f0 saturates the channel and wakes it in 18.1 cycles,
 ``en`` falling clears ``wake``, a new ``en`` wakes again in 17.9 cycles, and
 with no tone ``wake`` stays low for 100 cycles.
+
+4. Findings on the first build
+==============================
+
+The first build was reviewed against the specification at its corners,
+which gave the cases V1 to V16, and the plan was revised for them. The
+table gives each case, the run that covers it and its outcome. Unless a
+line says otherwise, figures come from ``signoff run signoff/gatwake.toml``
+on a whole working tree at commit 8d770fd, with every row on the
+extracted core, and open cases stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Run
+     - Outcome
+   * - V1
+     - high
+     - A second, latched DC solution at ss on the 100 kHz range.
+     - Scratch copies of trim_100k at tt, ss and ff, codes 0 to 15, with a
+       limit on the follower's source current and with node sets.
+     - Open. Neither the limit nor node sets removed the state
+       (the attempts recorded for f0_100k). f0_100k now reads 95.5 kHz at ss, because
+       the search starts at code 8, while wake_25k and wake_100k at ss
+       still miss.
+   * - V2
+     - medium
+     - Operating points reached only through ngspice's transient fallback.
+     - The notes of the sign-off run.
+     - Open. trim_25k, trim_100k, wake_25k, wake_100k, reject_100k and
+       noise still have such a note, all from the ss corner.
+   * - V3
+     - high
+     - No hysteresis at the comparator.
+     - detect_block at five corners (review).
+     - Open while the detector is reworked.
+   * - V4
+     - high
+     - Whole-channel transients stop under other stimuli.
+     - ``make robustness`` (13 stimuli, both ranges, tt, ss and ff) is
+       written and was not run, and design note 26.
+     - Open. Stops at the power-up edge follow the step sequence, and the
+       bridge timing only moved them.
+   * - V5
+     - medium
+     - q_100k_mismatch reached 12.64.
+     - trim_100k with 12 samples.
+     - G3 widened to 0.24 um. The run gave Q inside 6 to 12 in all samples.
+   * - V6
+     - medium
+     - About 3 dB of gain margin in the core loops.
+     - loops, now printing the gain margin, with rows of the project's own
+       at 10 dB.
+     - Open. 4.6 to 5.5 dB at tt on the schematic, 6.2 to 7.5 dB with twice
+       the Miller capacitor (the attempts recorded for gm_bp_25k).
+   * - V7
+     - high
+     - CI took 204 core-minutes.
+     - tools/bench_times.py in CI.
+     - The trim search runs on the channel itself and stops once bracketed,
+       and a wake run ends three cycles after ``wake``. The whole run took
+       46.1 core-minutes on schematics (commit 9deaba7) and 48.1 with the
+       extracted core (commit 3208ff6).
+   * - V8
+     - low
+     - ``rst_n`` released below the plan's 0.9 V.
+     - supply_ramp (review).
+     - Open, not rerun.
+   * - V9
+     - low
+     - Preamplifier output offset 18 mV one sigma.
+     - lowpass_rest (review).
+     - Open. Four times the mirror area puts a pole near 400 kHz in the
+       preamplifier's loop, so the null is the remaining fix.
+   * - V10
+     - high
+     - Valley droop of 17 mV a cycle at ff and 85 C.
+     - detect_block at five corners (review).
+     - Open while the detector is reworked.
+   * - V11
+     - high
+     - Input branches above every pair's current are unaffordable.
+     - As V1.
+     - No branch current was raised.
+   * - V12
+     - medium
+     - Power after the fix of V1.
+     - power at tt.
+     - No fix of V1 added current.
+   * - V13
+     - medium
+     - Lowpass peak with the preamplifier's offset.
+     - lowpass_rest on mismatch samples at ss and ff.
+     - Not run.
+   * - V14
+     - medium
+     - Stops reach the benches once the extracted core changes the steps.
+     - The CI runs on the extracted core.
+     - Seen: five runs stopped at the power-up edge in the run of commit
+       3208ff6 (design note 26).
+   * - V15
+     - low
+     - The 100 core-minute budget was not shown.
+     - tools/bench_times.py prints the total.
+     - As V7.
+   * - V16
+     - high
+     - f0 halves at ss, 1.08 V and 85 C.
+     - trim_25k and trim_100k at the crossings (``make crossings``).
+     - Open. The string's headroom is not the cause
+       (the attempts recorded for that crossing). A constant-G string current is
+       the fix to build.

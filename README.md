@@ -104,16 +104,26 @@ The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run by .
 Two commands cover normal use. The first runs the whole channel at typical
 with a 2 mV tone at 25 kHz and prints the wake latency. The second is the
 test that CI runs: it checks that the generated decks are current, builds the
-sequencer library, runs the unit tests and the whole sign-off, and prints each
-bench's wall time and the open items.
+sequencer library and the core's layout, runs the unit tests and the layout
+rule counts, signs off the drawn core and then the whole channel, and prints
+each bench's wall time, the total core-minutes and the open items.
 
 ```
 make typical
 make test
 ```
 
-`make review` runs the review cases outside CI and writes their printouts to
-review/results/.
+Longer records run outside CI and write their printouts under
+review/results/: `make review` (the review cases), `make crossings` (each
+block's shortest bench at the crossings of supply, temperature and the
+resistor and capacitor corners) and `make robustness` (whole-channel wake
+under thirteen stimuli beyond the benches' own). `make layout` draws the core
+into build/gds/ and its picture into doc/, and `make rules` prints the
+layout's latch-up and wide-metal spacing counts.
+
+The views that exist are the schematics of every block, the drawn and
+extracted gw_core, and the RTL of the sequencer. No other block is drawn, and
+the sequencer has not been synthesised.
 
 ## 4. Tools
 
@@ -124,8 +134,9 @@ The project needs these tools on the machine.
 | signoff | the project's sign-off; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) |
-| Python 3 | generators of the decks and the MOS-C chains, tools and tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells |
+| Python 3 with the klayout module | generators of the decks and the MOS-C chains, the layout script, tools and tests |
+| KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
+| IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
 
 Every figure not yet met and every part not built yet stands in
 signoff/pending, which `make test` prints.
