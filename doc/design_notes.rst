@@ -269,3 +269,38 @@ capacitor banks coupled about 70 fF into the virtual grounds until the
 array channels and trunks were reordered with vss between them. On the
 extracted core Q of the 100 kHz range read 10.5 at tt and 12.3 at ss with
 G3 at 0.23 um, and G3 is now 0.24 um.
+
+28. Detector droop and its settling after arm
+=============================================
+
+The valley's pull-up drew 5.3 nA, not the 1.5 nA that its sizing gave,
+because the 0.15 um trickle device carries far more than its width ratio
+suggests. Five trickle diodes now give 1.07 nA and a droop of 1.2 to 2.6 mV
+a cycle at 25 kHz (detect_block at the corners where it completes). The
+held valley now settles as slowly as it droops: with a 100 mV tone the
+first edge comes 343 to 493 us after ``arm`` instead of 83 to 153 us, which
+is why samples 3 and 4 of wake_100k_untrimmed no longer wake. A fast
+acquisition path after ``arm`` is still needed.
+
+29. Trip spread between the comparator pairs
+============================================
+
+The threshold divider sat at a fixed fraction of vdd while the followers
+sat at ``bp`` plus a gate voltage, so the comparator's two pairs worked up
+to 0.15 V apart in common mode and the trip moved by -5 mV at ss and +18 mV
+at ff. The divider, now centred at vdd/4, passes through copies of the
+signal follower, which cut the trip's shift to 3 to 9 mV.
+
+30. Hysteresis without regeneration
+===================================
+
+A current-starved inverter with series switches stopped the runs at the
+first edge, and current steered into the comparator's internal nodes made
+``det`` oscillate through the gate capacitance of a high-impedance node.
+The hysteresis is a step of about 10 mV on the 10 pF hold node, applied
+through 400 kOhm and 0.6 pF, about 250 ns after each ``det`` edge. Short
+detector runs still stopped in about 2 of 60 at a comparator edge, with the
+step path idle, against none of 60 for the detector without hysteresis, and
+detect_block stops at three of five corners. A ``meas when`` search that
+started close to an edge returned the edge before it, so the bench starts
+that search from a trough.

@@ -214,7 +214,7 @@ The first build was reviewed against the specification at its corners,
 which gave the cases V1 to V16, and the plan was revised for them. The
 table gives each case, the run that covers it and its outcome. Unless a
 line says otherwise, figures come from ``signoff run signoff/gatwake.toml``
-on a whole working tree at commit 8d770fd, with every row on the
+by .ci/run on a clean clone of commit 7cc0c17, with every row on the
 extracted core, and open cases stand in the pending list.
 
 .. list-table::
@@ -239,13 +239,15 @@ extracted core, and open cases stand in the pending list.
      - medium
      - Operating points reached only through ngspice's transient fallback.
      - The notes of the sign-off run.
-     - Open. trim_25k, trim_100k, wake_25k, wake_100k, reject_100k and
-       noise still have such a note, all from the ss corner.
+     - Open. trim_25k, trim_100k, wake_25k, wake_100k, reject_25k,
+       reject_100k and noise still have such a note.
    * - V3
      - high
      - No hysteresis at the comparator.
      - detect_block at five corners (review).
-     - Open while the detector is reworked.
+     - Open. The reworked detector has about 9 mV of hysteresis where
+       detect_block completes, and that bench stops at three of five
+       corners (design note 30).
    * - V4
      - high
      - Whole-channel transients stop under other stimuli.
@@ -257,7 +259,10 @@ extracted core, and open cases stand in the pending list.
      - medium
      - q_100k_mismatch reached 12.64.
      - trim_100k with 12 samples.
-     - G3 widened to 0.24 um. The run gave Q inside 6 to 12 in all samples.
+     - G3 widened to 0.24 um. Q with mismatch spans 7.5 to 10.7 over both
+       ranges' 12 samples, and Q of the 100 kHz range is 9.4 to 11.8 over
+       the corners. The 25 kHz range sits at 6.8 to 8.1, below the stretch
+       window.
    * - V6
      - medium
      - About 3 dB of gain margin in the core loops.
@@ -270,9 +275,10 @@ extracted core, and open cases stand in the pending list.
      - CI took 204 core-minutes.
      - tools/bench_times.py in CI.
      - The trim search runs on the channel itself and stops once bracketed,
-       and a wake run ends three cycles after ``wake``. The whole run took
-       46.1 core-minutes on schematics (commit 9deaba7) and 48.1 with the
-       extracted core (commit 3208ff6).
+       and a wake run ends three cycles after ``wake``. The clean-clone CI
+       run of commit 7cc0c17, with the extracted core, took 76.3
+       core-minutes and 10.5 minutes on 8 cores, and its longest run 302 s
+       (reject_25k at ss).
    * - V8
      - low
      - ``rst_n`` released below the plan's 0.9 V.
@@ -288,7 +294,9 @@ extracted core, and open cases stand in the pending list.
      - high
      - Valley droop of 17 mV a cycle at ff and 85 C.
      - detect_block at five corners (review).
-     - Open while the detector is reworked.
+     - Droop 1.2 to 2.6 mV a cycle where detect_block completes, but the
+       held valley now settles slowly after ``arm`` (design note 28), so
+       the case is open.
    * - V11
      - high
      - Input branches above every pair's current are unaffordable.
@@ -308,8 +316,9 @@ extracted core, and open cases stand in the pending list.
      - medium
      - Stops reach the benches once the extracted core changes the steps.
      - The CI runs on the extracted core.
-     - Seen: five runs stopped at the power-up edge in the run of commit
-       3208ff6 (design note 26).
+     - Seen: five runs stopped at the power-up edge in a whole run of
+       commit 3208ff6 (design note 26), and bias_startup at ss stops in the
+       CI run.
    * - V15
      - low
      - The 100 core-minute budget was not shown.
