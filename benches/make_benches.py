@@ -377,6 +377,33 @@ rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
 """
 
 
+def run_to_wake(step, stop, target):
+    """Transient that ends three cycles after wake rises."""
+    return (
+        "stop when v(wake) > 0.6\n"
+        f"tran {step:g} {stop:g} 0 {step:g}\n"
+        "let t_end = time[length(time) - 1]\n"
+        f"if t_end lt {stop - step:g}\n"
+        "  delete all\n"
+        f"  let t_end = t_end + {3 / target:g}\n"
+        "  stop when time > $&t_end\n"
+        "  resume\n"
+        "end\n"
+    )
+
+
+def wake_cycles(cycles, target):
+    """Cycles from enable to wake, or the run's length without a wake."""
+    return (
+        f"let wake_cycles = {cycles}\n"
+        "if wake_max gt 0.6\n"
+        "  meas tran t_wake when v(wake)=0.6 rise=1\n"
+        f"  let wake_cycles = (t_wake - 5u)*{target:g}\n"
+        "end\n"
+        'echo "wake_cycles = $&wake_cycles"\n'
+    )
+
+
 def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
     rng, target = RANGES[tag]
     ftone = target * harmonic
@@ -392,18 +419,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
     step = min(0.5e-6, 0.02 / ftone)
     control += "save v(wake) v(xchip.bp) v(en)\n"
     if harmonic == 1:
-        # A run ends three cycles after wake rises.
-        control += (
-            "stop when v(wake) > 0.6\n"
-            f"tran {step:g} {stop:g} 0 {step:g}\n"
-            "let t_end = time[length(time) - 1]\n"
-            f"if t_end lt {stop - step:g}\n"
-            "  delete all\n"
-            f"  let t_end = t_end + {3 / target:g}\n"
-            "  stop when time > $&t_end\n"
-            "  resume\n"
-            "end\n"
-        )
+        control += run_to_wake(step, stop, target)
     else:
         control += f"tran {step:g} {stop:g} 0 {step:g}\n"
     control += (
@@ -416,14 +432,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
         'echo "bp_pp_mv = $&bp_pp_mv"\n'
     )
     if harmonic == 1:
-        control += (
-            f"let wake_cycles = {cycles}\n"
-            "if wake_max gt 0.6\n"
-            "  meas tran t_wake when v(wake)=0.6 rise=1\n"
-            f"  let wake_cycles = (t_wake - 5u)*{target:g}\n"
-            "end\n"
-            'echo "wake_cycles = $&wake_cycles"\n'
-        )
+        control += wake_cycles(cycles, target)
     else:
         control += (
             "let wakes = 0\n"
@@ -726,24 +735,10 @@ def robustness(tag):
     cycles = 45
     stop = 5e-6 + cycles / target
     step = min(0.5e-6, 0.02 / (3 * target))
-    control = search_then_transient(tag) + (
-        "save v(wake) v(xchip.bp)\n"
-        "stop when v(wake) > 0.6\n"
-        f"tran {step:g} {stop:g} 0 {step:g}\n"
-        "let t_end = time[length(time) - 1]\n"
-        f"if t_end lt {stop - step:g}\n"
-        "  delete all\n"
-        f"  let t_end = t_end + {3 / target:g}\n"
-        "  stop when time > $&t_end\n"
-        "  resume\n"
-        "end\n"
+    control = search_then_transient(tag) + "save v(wake) v(xchip.bp)\n"
+    control += run_to_wake(step, stop, target) + (
         "meas tran wake_max max v(wake)\n"
-        f"let wake_cycles = {cycles}\n"
-        "if wake_max gt 0.6\n"
-        "  meas tran t_wake when v(wake)=0.6 rise=1\n"
-        f"  let wake_cycles = (t_wake - 5u)*{target:g}\n"
-        "end\n"
-        'echo "wake_cycles = $&wake_cycles"\n'
+    ) + wake_cycles(cycles, target) + (
         "let t_end = time[length(time) - 1]\n"
         'echo "end_us = $&t_end"\n'
     )
