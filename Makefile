@@ -79,6 +79,20 @@ rules:
 # Each run's printout is kept under review/results/ with the command that made
 # it, failures included.
 
+# $(call records,FOLDER,BENCH:CORNER ...,EXTRA) runs each bench at its corner
+# and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
+define records
+	mkdir -p $(1)
+	@for run in $(2); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  out=$(1)/$$bench.$$corner.txt; \
+	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples 0$(if $(3), $(3))"; \
+	  echo "$$command" > $$out; \
+	  $$command >> $$out 2>&1 || true; \
+	  echo "$$out"; \
+	done
+endef
+
 REVIEW_RUNS := \
   common_mode:$(TYPICAL) \
   lowpass_rest:ss_1p08V_m20C \
@@ -87,48 +101,33 @@ REVIEW_RUNS := \
   detect_block:tt_1p20V_m20C \
   detect_block:$(TYPICAL) \
   detect_block:tt_1p20V_85C \
+  detect_block:ss_1p08V_m20C \
+  detect_block:ff_1p32V_85C \
   supply_ramp:$(TYPICAL) \
   supply_ramp:ss_1p08V_m20C \
   supply_ramp:ff_1p32V_85C \
   behaviour:$(TYPICAL)
 
 review: cosim
-	mkdir -p review/results
-	@for run in $(REVIEW_RUNS); do \
-	  bench=$${run%%:*}; corner=$${run##*:}; \
-	  out=review/results/$$bench.$$corner.txt; \
-	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0" > $$out; \
-	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
-	  echo "$$out"; \
-	done
+	$(call records,review/results,$(REVIEW_RUNS))
 
 # Each block's shortest bench at the crossings of supply, temperature and the
 # resistor and capacitor corners that the specification's corners leave out.
-CROSSINGS := ss_1p08V_85C ff_1p08V_85C ss_1p08V_m20C_bcs ff_1p32V_85C_wcs
+CROSSINGS        := ss_1p08V_85C ff_1p08V_85C ss_1p08V_m20C_bcs ff_1p32V_85C_wcs
 CROSSING_BENCHES := trim_25k trim_100k bias_block tune_block detect_block
+CROSSING_RUNS    := $(foreach corner,$(CROSSINGS),$(addsuffix :$(corner),$(CROSSING_BENCHES)))
 
 crossings: cosim
-	mkdir -p review/results/crossings
-	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  out=review/results/crossings/$$bench.$$corner.txt; \
-	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0" > $$out; \
-	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 >> $$out 2>&1 || true; \
-	  echo "$$out"; \
-	done; done
+	$(call records,review/results/crossings,$(CROSSING_RUNS))
 
 # Whole-channel wake for each stimulus case of the robustness decks, with the
 # code that the search finds at each corner.
 ROBUSTNESS_CORNERS := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
-ROBUSTNESS_CASES   := 0,1,2,3,4,5,6,7,8,9,10,11,12
+ROBUSTNESS_RUNS    := $(foreach corner,$(ROBUSTNESS_CORNERS),robustness_25k:$(corner) robustness_100k:$(corner))
+ROBUSTNESS_AT      := --at case=0,1,2,3,4,5,6,7,8,9,10,11,12
 
 robustness: cosim
-	mkdir -p review/results/robustness
-	@for corner in $(ROBUSTNESS_CORNERS); do for bench in robustness_25k robustness_100k; do \
-	  out=review/results/robustness/$$bench.$$corner.txt; \
-	  echo "signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --at case=$(ROBUSTNESS_CASES)" > $$out; \
-	  signoff sim $(REVIEW) $$bench --corner $$corner --samples 0 --at case=$(ROBUSTNESS_CASES) >> $$out 2>&1 || true; \
-	  echo "$$out"; \
-	done; done
+	$(call records,review/results/robustness,$(ROBUSTNESS_RUNS),$(ROBUSTNESS_AT))
 
 clean:
 	rm -rf build
