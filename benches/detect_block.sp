@@ -132,9 +132,11 @@ echo "trip_in_min_mv = $&trip_lo"
 echo "trip_in_max_mv = $&trip_hi"
 
 * ==============================================================================
-* Edges per tone cycle
+* Edges per tone cycle and acquisition
 * ==============================================================================
 * Edges are counted over the last 0.4 ms, 10 cycles at 25 kHz and 40 at 100 kHz.
+* The acquisition time is the first edge after arm with 100 mV peak-to-peak,
+* present from the start, so the held valley starts from its tracking level.
 foreach fk 25 100
   foreach ampl 0.030 0.050 1.0
     alterparam fk = $fk
@@ -163,6 +165,11 @@ foreach fk 25 100
         meas tran idd avg i(vdd) from=0.5m to=0.9m
         let idd_ua = -idd*1e6
         echo "idd_{$fk}k_ua = $&idd_ua"
+        * a failed search keeps the preset, so no edge reads as the whole run
+        let tacquire = 0.9m
+        meas tran tacquire when v(det)=0.6 rise=1 td=100u
+        let acquire = (tacquire - 100u)*1e6
+        echo "acquire_{$fk}k_us = $&acquire"
       end
     end
     if $ampl > 0.5

@@ -165,9 +165,23 @@ end
 # ==============================================================================
 
 
-def deck(name, about, title, body, control):
+# At ss and -20 C Newton, gmin and source stepping all failed on the whole
+# channel's operating point, and one picosiemens from every node to ground,
+# far below what any node here leaks, lets them converge. Should they fail
+# anyway, ngspice falls back to a transient from zero, whose default 10 us ends
+# with the integrators still slewing and both core outputs at a rail. The
+# fallback therefore runs 2 ms, past the core's settling on both ranges.
+SHUNT = """.option rshunt=1e12
+"""
+OPERATING_POINT = """optran 1 1 1 200n 2m 0
+"""
+
+
+def deck(name, about, title, body, control, shunt=True):
+    if shunt:
+        body = body + "\n" + SHUNT
     text = title + "\n" + BANNER.format(name=name + ".sp", about=about) + "\n"
-    text += body + "\n.control\nset num_threads=1\n" + control + ".endc\n.end\n"
+    text += body + "\n.control\nset num_threads=1\n" + OPERATING_POINT + control + ".endc\n.end\n"
     (HERE / f"{name}.sp").write_text(text)
 
 
@@ -503,7 +517,7 @@ def settle():
         'echo "ready_us = $&ready_us"\n'
     )
     deck("settle", "bias and tuning settling from enable",
-         "settling of bias and tuning after enable", body, control)
+         "settling of bias and tuning after enable", body, control, shunt=False)
 
 
 def startup():
@@ -526,7 +540,7 @@ def startup():
         'echo "start_ratio = $&start_ratio"\n'
     )
     deck("startup", "bias start-up after a slow supply ramp",
-         "bias start-up on a slow supply ramp", body, control)
+         "bias start-up on a slow supply ramp", body, control, shunt=False)
 
 
 def power():
@@ -549,7 +563,7 @@ def power():
         'echo "active_uw = $&active_uw"\n'
     )
     deck("power", "active supply power with the tone present",
-         "active power of the whole channel", body, control)
+         "active power of the whole channel", body, control, shunt=False)
 
 
 def powerdown():
@@ -567,7 +581,7 @@ def powerdown():
         'echo "idd_na = $&idd_na"\n'
     )
     deck("powerdown", "supply current with en low, clock stopped",
-         "power-down current of the whole channel", body, control)
+         "power-down current of the whole channel", body, control, shunt=False)
 
 
 # ==============================================================================
@@ -581,8 +595,9 @@ CORE_SPLIT = CORE_OPEN.replace("bpo", "bp").replace("lpo", "lp")
 
 
 def review_deck(name, about, title, body, control):
+    body = body + "\n" + SHUNT
     text = title + "\n" + BANNER.format(name=name + ".sp", about=about) + "\n"
-    text += body + "\n.control\nset num_threads=1\n" + control + ".endc\n.end\n"
+    text += body + "\n.control\nset num_threads=1\n" + OPERATING_POINT + control + ".endc\n.end\n"
     (REVIEW / f"{name}.sp").write_text(text)
 
 

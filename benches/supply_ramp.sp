@@ -5,6 +5,7 @@ supply ramp of the sequencer rail and reset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ramp=100u
+.param level=0
 
 * ==============================================================================
 * Supply and enable
@@ -64,23 +65,121 @@ rd18    d18    vss     1meg
 rd19    d19    vss     1meg
 rd20    d20    vss     1meg
 
+* ==============================================================================
+* Capture probe
+* ==============================================================================
+* One more kit flip-flop on a rail of its own, stepped by the search below. It
+* captures 1, 0, 1, 0 and 1 on a 1 MHz clock, with D moving 250 ns before each
+* edge, then holds the last value while D toggles under a stopped clock.
+* Clock and data come through 10 kOhm with a wire load, since a kit buffer's
+* edge inside one time step flipped the slave latch in trial runs.
+
+vlevel  rail    vss     {level}
+vclock  clocks  vss     pulse(0 {level} 0.49u 20n 20n 460n 1u 5)
+vdata   datas   vss     pwl(0 {level} 1.24u {level} 1.26u 0 2.24u 0 2.26u {level} 3.24u {level} 3.26u 0
++                           4.24u 0 4.26u {level} 5.24u {level} 5.26u 0 5.74u 0 5.76u {level} 6.24u {level} 6.26u 0)
+rclock  clocks  clock   10k
+rdata   datas   data    10k
+xwclock clock   vss     cparasitic c=5f
+xwdata  data    vss     cparasitic c=5f
+xwprobe q       vss     cparasitic c=5f
+xprobe  q       qn      clock   data    rail    rail    vss     sg13g2_dfrbp_1
+xnext   qnext   q       rail    vss     sg13g2_buf_1
+
 .control
 set num_threads=1
-save v(vdd) v(vdd_dig) v(rst_n) v(en)
+
+* reset release on the ramp
+save v(vdd) v(vdd_dig) v(rst_n)
 tran 20n 150u
 
 * No gate switches below 0.3 V, so the reset edge is searched from there on.
 let half = v(rst_n) - 0.5*v(vdd)
 meas tran t_live when v(vdd)=0.3 rise=1
-meas tran t_rail when v(vdd_dig)=0.9 rise=1
 meas tran t_reset when half=0 rise=1 td=t_live
 meas tran rst_vdd_dig_v find v(vdd_dig) at=t_reset
 meas tran rst_vdd_v find v(vdd) at=t_reset
-let order_ok = t_reset gt t_rail
-echo "order_ok = $&order_ok"
-let rail_us = t_rail*1e6
+meas tran rail_top_v find v(vdd_dig) at=150u
+let supply_margin_v = rail_top_v - rst_vdd_dig_v
 let reset_us = t_reset*1e6
-echo "t_rail_us = $&rail_us"
 echo "t_reset_us = $&reset_us"
+echo "supply_margin_v = $&supply_margin_v"
+set release = "$&rst_vdd_dig_v"
+
+* capture search
+* The probe must work at the release level and fail at 0.1 V before the range
+* between them is halved. The search runs at reltol 1e-4, since at 1e-3 the
+* probe's latches flipped on steps that crossed an edge.
+set floor = 0.1
+set top = $release
+set step = 0
+set bracket = 1
+set stops = 0
+while $step < 9
+  if $step eq 0
+    set trial = $top
+  else
+    if $step eq 1
+      set trial = $floor
+    else
+      let mid = ($floor + $top)/2
+      set trial = "$&mid"
+    end
+  end
+  alterparam level = $trial
+  reset
+  option reltol=1e-4
+  save v(q)
+  tran 1n 7u
+  let pass = 0
+  let reached = time[length(time)-1] gt 6.99u
+  meas tran high1 min v(q) from=0.8u to=1.48u
+  meas tran low2 max v(q) from=1.8u to=2.48u
+  meas tran high3 min v(q) from=2.8u to=3.48u
+  meas tran low4 max v(q) from=3.8u to=4.48u
+  meas tran held min v(q) from=4.8u to=7u
+  let lv = $trial
+  let pass = (high1 gt 0.8*lv) and (low2 lt 0.2*lv) and (high3 gt 0.8*lv) and (low4 lt 0.2*lv) and (held gt 0.8*lv)
+  set passed = "$&pass"
+  if reached eq 0
+    let stops = $stops + 1
+    set stops = "$&stops"
+  end
+  destroy all
+  if $step eq 0
+    if $passed eq 0
+      set bracket = 0
+    end
+  else
+    if $step eq 1
+      if $passed eq 1
+        set bracket = 0
+      end
+    else
+      if $passed eq 1
+        set top = $trial
+      else
+        set floor = $trial
+      end
+    end
+  end
+  if $bracket eq 0
+    break
+  end
+  let next = $step + 1
+  set step = "$&next"
+end
+
+* results
+echo "probe_stops = $stops"
+if $bracket eq 1
+  let capture = $top
+  let margin = $release - $top
+  echo "ff_capture_v = $&capture"
+  echo "release_margin_v = $&margin"
+else
+  echo "ff_capture_v = not bracketed"
+  echo "release_margin_v = not bracketed"
+end
 .endc
 .end

@@ -22,10 +22,10 @@ xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
 * ==============================================================================
 * G1c = 25 G3 = 8.7 uS, centre gain 25
 xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.14u l=10u
-* G3 about G/9, three thirds of a unit in series, 7% narrower than G/9.
-* The OTRAs add damping on the 25 kHz range and take it away on the
-* 100 kHz one, so Q sits between the two ranges' limits at ss.
-xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.24u  l=10u
+* G3 about G/9, three thirds of a unit in series. The OTRAs' lag raises Q
+* on the 100 kHz range, most at ss and -20 C, and G3 is sized so that Q there
+* stays below 12 while the 25 kHz range stays above 7.
+xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.26u  l=10u
 * G4 = 2G, two units in parallel
 xg4a  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
 xg4b  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
@@ -42,34 +42,39 @@ xg2   bp   p2   n2   va   vb   vss  gw_mosc2 w=0.77u l=10u
 * C + Cp = 5 pF on the 100 kHz range, plus 15 pF switched on the 25 kHz
 * range, in units of 1.5 pF. Cp came out at 0.69 pF (Cc and the OTRA's own
 * strays, from the two ranges' f0 ratio in trim_*), so one fixed unit is cut
-* to 1.31 pF to keep the ranges exactly 4:1. Bottom plates on the outputs,
-* switches on the virtual-ground side where the voltage is constant.
-xc1f1 n1   bp   cap_cmim w=31.5u l=31.5u
-xc1f2 n1   bp   cap_cmim w=31.5u l=31.5u
-xc1f3 n1   bp   cap_cmim w=29.5u l=29.5u
-xc1s1 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s2 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s3 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s4 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s5 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s6 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s7 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s8 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s9 s1   bp   cap_cmim w=31.5u l=31.5u
-xc1s0 s1   bp   cap_cmim w=31.5u l=31.5u
-xc2f1 n2   lp   cap_cmim w=31.5u l=31.5u
-xc2f2 n2   lp   cap_cmim w=31.5u l=31.5u
-xc2f3 n2   lp   cap_cmim w=29.5u l=29.5u
-xc2s1 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s2 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s3 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s4 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s5 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s6 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s7 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s8 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s9 s2   lp   cap_cmim w=31.5u l=31.5u
-xc2s0 s2   lp   cap_cmim w=31.5u l=31.5u
+* to 1.31 pF to keep the ranges exactly 4:1. Switches sit on the
+* virtual-ground side, where the voltage is constant.
+* Top plates face the outputs. The kit's MIM model puts 55 mOhm in series
+* with the top plate, and on the virtual grounds that node made Newton fail on
+* the channel's operating point at ss and -20 C. The bottom plate's Metal5
+* parasitic, about 1% of the bank, loads the common-gate inputs with a pole
+* above 100 MHz.
+xc1f1 bp   n1   cap_cmim w=31.5u l=31.5u
+xc1f2 bp   n1   cap_cmim w=31.5u l=31.5u
+xc1f3 bp   n1   cap_cmim w=29.5u l=29.5u
+xc1s1 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s2 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s3 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s4 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s5 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s6 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s7 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s8 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s9 bp   s1   cap_cmim w=31.5u l=31.5u
+xc1s0 bp   s1   cap_cmim w=31.5u l=31.5u
+xc2f1 lp   n2   cap_cmim w=31.5u l=31.5u
+xc2f2 lp   n2   cap_cmim w=31.5u l=31.5u
+xc2f3 lp   n2   cap_cmim w=29.5u l=29.5u
+xc2s1 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s2 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s3 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s4 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s5 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s6 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s7 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s8 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s9 lp   s2   cap_cmim w=31.5u l=31.5u
+xc2s0 lp   s2   cap_cmim w=31.5u l=31.5u
 
 * ==============================================================================
 * Range switches

@@ -34,12 +34,16 @@ xch2   hold vss  cap_cmim w=41u l=41u
 xch3   hold vss  cap_cmim w=41u l=41u
 xch4   hold vss  cap_cmim w=41u l=41u
 * Hysteresis: while det is high the held valley steps down by vdd times
-* 84 fF over 10.2 pF, about 10 mV, so the step is a supply ratio like the
-* threshold. It follows det through 400 kOhm and 0.6 pF, about 250 ns, well
-* behind the comparator's edge, so no loop regenerates within a time step.
-xrh    detn hyst vss  rppd w=0.5u l=770u
-xchf   hyst vss  cap_cmim w=18.5u l=18.5u
-xchc   hyst hold cap_cmim w=7.5u l=7.5u
+* 96 fF over 10.2 pF, about 10 mV, so the step is a supply ratio like the
+* threshold. The step comes from an inverter behind 800 kOhm and 0.5 pF on det,
+* about 0.3 us after the edge, when the comparator has finished its swing. Fed
+* from the RC alone it began within the edge and, with the simulator's 0.25 to
+* 0.4 us steps, closed a loop that regenerated within one step.
+xrh    det  hfil vss  rppd w=0.5u l=1540u
+xchf   hfil vss  cap_cmim w=18.5u l=18.5u
+xhp    hyst hfil vdd  vdd  sg13_lv_pmos w=0.5u  l=1u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xhn    hyst hfil vss  vss  sg13_lv_nmos w=0.5u  l=1u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xchc   hyst hold cap_cmim w=8u l=8u
 
 * signal follower, four follower units at twice the pull-up density; the ratio
 * of 2 cancels the temperature drift of the valley offset at the trip
@@ -49,6 +53,34 @@ xfs    vss  bp   sig  sig  sg13_lv_pmos w=16u   l=1u  ng=1 ad=5.44p  as=5.44p  p
 * 100 nA tracking pull-up while disarmed, so a start-up dip is not held
 xtc    track ib   vdd  vdd  sg13_lv_pmos w=0.2u  l=2u  ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xts    hold  arm  track vdd  sg13_lv_pmos w=0.15u l=2u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* ==============================================================================
+* Acquisition after arm
+* ==============================================================================
+* For about 50 us after arm rises the valley has ten more pull-up units and
+* ten more follower units. Near its level the held valley settles with
+* C nUT / I, about 400 us on the pull-up alone and eleven times faster with the
+* extra pair, which keeps the current density and so the level. The pull-up's
+* switch is the wider one, so at the window's end the extra follower goes off
+* first and the valley ends a few mV high, never low: a low valley let a tone
+* between the release and the trip start toggling.
+xwr    win  arm  vdd  vdd  sg13_lv_pmos w=0.5u  l=1u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+xwp    wd   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xwd    wd   wd   vss  vss  sg13_lv_nmos w=1u    l=10u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xwn    win  wd   vss  vss  sg13_lv_nmos w=1u    l=10u ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* ramp of about 10 nA into 2.4 pF, timed from the trickle line like the pull-up
+xcw    win  vss  cap_cmim w=40u l=40u
+
+* window pull-up, ten pull-up units
+xbp    bu   pt   vdd  vdd  sg13_lv_pmos w=10u   l=10u ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xbsp   bu   win  hold vss  sg13_lv_nmos w=4u    l=1u  ng=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+
+* window follower, ten follower units
+xbsf   hold win  bs   vss  sg13_lv_nmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xbf1   vss  bp   bs   bs   sg13_lv_pmos w=10u   l=1u  ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xbf2   vss  bp   bs   bs   sg13_lv_pmos w=10u   l=1u  ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xbf3   vss  bp   bs   bs   sg13_lv_pmos w=10u   l=1u  ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+xbf4   vss  bp   bs   bs   sg13_lv_pmos w=10u   l=1u  ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
 
 * ==============================================================================
 * Threshold divider
@@ -94,8 +126,9 @@ xoy    om   y    vdd  vdd  sg13_lv_pmos w=2u    l=1u  ng=1 ad=0.68p  as=0.68p  p
 xox    cmp  x    vdd  vdd  sg13_lv_pmos w=2u    l=1u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 xom    om   om   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xoc    cmp  om   vss  vss  sg13_lv_nmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-* swamps the gate Miller charge of the output gate, which otherwise makes det chatter
-xcc    cmp  vss  cap_cmim w=4u l=4u
+* swamps the gate Miller charge of the output gate, which otherwise makes det
+* chatter, and slows cmp, which made runs with long time steps stop less often
+xcc    cmp  vss  cap_cmim w=10u l=10u
 
 * ==============================================================================
 * Output gate
@@ -131,6 +164,11 @@ xwrl   reflo vss cparasitic c=3f
 xwrb   rbase vss cparasitic c=1f
 xwnb   nb    vss cparasitic c=2f
 xwhy   hyst  vss cparasitic c=2f
+xwhf   hfil  vss cparasitic c=2f
+xwwin  win   vss cparasitic c=2f
+xwwd   wd    vss cparasitic c=2f
+xwbu   bu    vss cparasitic c=2f
+xwbs   bs    vss cparasitic c=5f
 xwdh   divhi vss cparasitic c=3f
 xwdl   divlo vss cparasitic c=3f
 .ends gw_detect

@@ -5,7 +5,7 @@
 * the differential input resistance, and a common-mode loop on the sink gates
 * holds the mean of the two inputs at vsg.
 
-.subckt gw_otra vdd vss inp inn out ib vsg vcg pwr cw=18.2u rzl=4u ibr=4 lcg=2u wo1=8u wsf=6u
+.subckt gw_otra vdd vss inp inn out ib vsg vcg pwr cw=18.2u rzl=6u ibr=4 lcg=2u wo1=8u wsf=6u
 
 * Input branches carry ibr uA each, set by vcg through the common-gate pair.
 .param wcg = {4u*ibr*lcg/2u}
@@ -64,8 +64,19 @@ xno1  o1   nb   foot vss  sg13_lv_nmos w={wo1} l=4u  ng=1 ad={wo1*0.34u} as={wo1
 xsf   vdd  o1   out  vss  sg13_lv_nmos w=16u  l=1u   ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xno2  out  nb   foot vss  sg13_lv_nmos w={wsf} l=4u  ng=1 ad={wsf*0.34u} as={wsf*0.34u} pd={2*wsf+0.68u} ps={2*wsf+0.68u}
 * Miller capacitor in cap_cmim so Cp follows the cap corner, 0.5 pF at the
-* default cw
+* default cw. The nulling resistor, about 3.2 kOhm at the default rzl, gives
+* the core loops about 3 degrees more phase margin at ff than 2 kOhm did.
 xrz   zc   z    vss  rppd w=0.5u l={rzl}
 xcc   out  zc   cap_cmim w={cw} l={cw}
+
+* Above 30 MHz the Miller loop loses its hold on out, and the current that Cc
+* carries from z straight into out, with the follower's lag into the MOS-C
+* load, brought the integrator loops back to a gain near 1 at 90 MHz. A series
+* RC from out damps that node there and carries no current at f0. About
+* 2.2 kOhm and two unit cells (3 pF): one cell left the gain margin at ff near
+* 10 dB, and a shorter resistor took the phase margin there toward 45 degrees.
+xrs   out  damp vss  rppd w=0.5u l=4u
+xcs1  damp vss  cap_cmim w=31.5u l=31.5u
+xcs2  damp vss  cap_cmim w=31.5u l=31.5u
 
 .ends gw_otra

@@ -26,7 +26,7 @@ xdiv5  vss     vss     tap1    tap1    sg13_lv_pmos w=0.15u l=10u   ng=1 ad=0.05
 * sense against reference sink
 * The sense device sees four fifths of vdd_dig and the sink sees all of it, so
 * sense wins only once its moderate-inversion current outgrows the long sink.
-xsense sense   tap1    vdd_dig vdd_dig sg13_lv_pmos w=0.7u  l=10u   ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u   $ width sets the trip
+xsense sense   tap1    vdd_dig vdd_dig sg13_lv_pmos w=4u    l=10u   ng=1 ad=1.36p  as=1.36p  pd=8.68u ps=8.68u   $ width sets the trip, 0.94 V at ss
 xsink1 sense   vdd_dig sink1   vss     sg13_lv_nmos w=0.15u l=10u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ 80 um stack, sub-uA
 xsink2 sink1   vdd_dig sink2   vss     sg13_lv_nmos w=0.15u l=10u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsink3 sink2   vdd_dig sink3   vss     sg13_lv_nmos w=0.15u l=10u   ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -47,12 +47,14 @@ xbufn2 ok      sense_b vss     vss     sg13_lv_nmos w=0.3u  l=0.2u  ng=1 ad=0.10
 * ==============================================================================
 * Every gate is an AND on vdd with en at the bottom of the NAND stack, so a
 * floating input from the collapsed rail draws no current while en is low.
+* The reset pull-up is weak to slow the release edge. A fast edge into twenty
+* reset pins on the lagging vdd_dig stopped the supply-ramp run at the trip.
 
 xrstpa rst_b   en      vdd     vdd     sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrstpb rst_b   ok      vdd     vdd     sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrstna rst_b   ok      rst_s   vss     sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xrstnb rst_s   en      vss     vss     sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xrstp  rst_n   rst_b   vdd     vdd     sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrstp  rst_n   rst_b   vdd     vdd     sg13_lv_pmos w=0.15u l=2u  ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ weak, slow release edge
 xrstn  rst_n   rst_b   vss     vss     sg13_lv_nmos w=1u   l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ holds rst_n low on a rising supply
 
 xpwrpa pwr_b   en      vdd     vdd     sg13_lv_pmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -79,16 +81,36 @@ xwakn  wake    wake_b  vss     vss     sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p 
 * ==============================================================================
 * Wire loads
 * ==============================================================================
+* Every net carries one
 
 xwen    en      vss     cparasitic c=5f
 xwenb   en_b    vss     cparasitic c=5f
 xwdig   vdd_dig vss     cparasitic c=50f
+xwtap4  tap4    vss     cparasitic c=2f
+xwtap3  tap3    vss     cparasitic c=2f
+xwtap2  tap2    vss     cparasitic c=2f
+xwtap1  tap1    vss     cparasitic c=2f
 xwsense sense   vss     cparasitic c=2f
+xwsink1 sink1   vss     cparasitic c=1f
+xwsink2 sink2   vss     cparasitic c=1f
+xwsink3 sink3   vss     cparasitic c=1f
+xwsink4 sink4   vss     cparasitic c=1f
+xwsink5 sink5   vss     cparasitic c=1f
+xwsink6 sink6   vss     cparasitic c=1f
+xwsink7 sink7   vss     cparasitic c=1f
+xwsenb  sense_b vss     cparasitic c=2f
 xwok    ok      vss     cparasitic c=5f
 xwrstb  rst_b   vss     cparasitic c=2f
+xwrsts  rst_s   vss     cparasitic c=1f
 xwrst   rst_n   vss     cparasitic c=20f
+xwpwrb  pwr_b   vss     cparasitic c=2f
+xwpwrs  pwr_s   vss     cparasitic c=1f
 xwpwr   pwr     vss     cparasitic c=20f
+xwarmb  arm_b   vss     cparasitic c=2f
+xwarms  arm_s   vss     cparasitic c=1f
 xwarm   arm     vss     cparasitic c=20f
+xwwakeb wake_b  vss     cparasitic c=2f
+xwwakes wake_s  vss     cparasitic c=1f
 xwwake  wake    vss     cparasitic c=20f
 
 .ends gw_pwr

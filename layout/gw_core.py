@@ -20,7 +20,7 @@ PNG_PATH = "doc/gw_core_layout.png"
 MOSC_L       = 10.0
 G1_W         = 2.14      # drawn as two parallel halves
 G2_W         = 0.77
-G3_W         = 0.24
+G3_W         = 0.26
 G4_W         = 0.77
 
 SWITCH_W     = 10.0
@@ -46,8 +46,10 @@ OTRA_SIZES = {
     "follower":  (16.0, 1.0),
     "follow_n":  (6.0, 4.0),
 }
-OTRA_RZ_L    = 4.0
+OTRA_RZ_L    = 6.0
 OTRA_RZ_W    = 0.5
+OTRA_DAMP_L  = 4.0
+OTRA_DAMP_W  = 0.5
 OTRA_CC      = 18.2
 OTRA_CCM     = 8.0
 
@@ -70,16 +72,21 @@ CAP_MAP = [
     "DDDDDDDDDDD",
 ]
 CAP_NETS = {
-    "A": ("s1", "bp", CAP_UNIT), "a": ("n1", "bp", CAP_UNIT), "c": ("n1", "bp", CAP_CUT),
-    "B": ("s2", "lp", CAP_UNIT), "b": ("n2", "lp", CAP_UNIT), "d": ("n2", "lp", CAP_CUT),
+    "A": ("bp", "s1", CAP_UNIT), "a": ("bp", "n1", CAP_UNIT), "c": ("bp", "n1", CAP_CUT),
+    "B": ("lp", "s2", CAP_UNIT), "b": ("lp", "n2", CAP_UNIT), "d": ("lp", "n2", CAP_CUT),
     "D": ("vss", "vss", CAP_UNIT),
 }
-# Miller and common-mode capacitors of each OTRA, in a column beside the array
+# Miller and common-mode capacitors of each OTRA in a column beside the array,
+# and the two units of each output damping network in a second column
 SIDE_CAPS = {
-    0: ("xo2.vsk", "vss", OTRA_CCM),
-    1: ("lp", "xo2.zc", OTRA_CC),
-    3: ("bp", "xo1.zc", OTRA_CC),
-    4: ("xo1.vsk", "vss", OTRA_CCM),
+    (0, 0): ("xo2.vsk", "vss", OTRA_CCM),
+    (0, 1): ("lp", "xo2.zc", OTRA_CC),
+    (0, 3): ("bp", "xo1.zc", OTRA_CC),
+    (0, 4): ("xo1.vsk", "vss", OTRA_CCM),
+    (1, 0): ("xo2.damp", "vss", CAP_UNIT),
+    (1, 1): ("xo2.damp", "vss", CAP_UNIT),
+    (1, 3): ("xo1.damp", "vss", CAP_UNIT),
+    (1, 4): ("xo1.damp", "vss", CAP_UNIT),
 }
 
 # ==============================================================================
@@ -93,15 +100,15 @@ TRUNKS = ["vdd", "pwr", "vcg", "vsg", "ib_bp", "ib_lp", "range", "rangeb",
           "va", "vb", "in", "p1", "p2",
           "xo1.nb", "xo1.foot", "xo1.xp", "xo1.z", "xo1.cd", "xo1.o1",
           "xo2.nb", "xo2.foot", "xo2.xp", "xo2.z", "xo2.cd", "xo2.o1",
-          "xo1.vsk", "xo1.zc", "xo2.vsk", "xo2.zc",
+          "xo1.vsk", "xo1.zc", "xo2.vsk", "xo2.zc", "xo1.damp", "xo2.damp",
           "s1", "bp", "n1", "vss", "n2", "lp", "s2"]
 
 # Track order in the array's channels and of the trunks beside it. An idle
 # bank follows its output through 15 pF but leads it in phase through its weak
 # tie, so vss keeps the banks off the virtual grounds: 70 fF from n1 to s1
 # raised Q from 9.9 to 10.6 (core, extracted, tt).
-CHANNEL_ORDER = ["xo1.vsk", "xo1.zc", "s1", "s2", "vss", "bp", "n1",
-                 "n2", "lp", "xo2.zc", "xo2.vsk"]
+CHANNEL_ORDER = ["xo1.damp", "xo1.vsk", "xo1.zc", "s1", "s2", "vss", "bp", "n1",
+                 "n2", "lp", "xo2.zc", "xo2.vsk", "xo2.damp"]
 
 # ==============================================================================
 # Layers and pitches
@@ -326,7 +333,8 @@ def otra(tag, inp, inn, out, ib):
                 mos("n", "follow_n", "out", "nb", "foot"),
                 mos("n", "follower", "vdd", "o1", "out"),
                 mos("n", "footer", "foot", "pwr", "vss", ng=2),
-                Device("r", OTRA_RZ_W, OTRA_RZ_L, net("zc"), None, net("z"))]
+                Device("r", OTRA_RZ_W, OTRA_RZ_L, net("zc"), None, net("z")),
+                Device("r", OTRA_DAMP_W, OTRA_DAMP_L, net("damp"), None, net("out"))]
     mirror_row = matched("p", "mirror", ("xp", "xp", "vdd"), ("z", "xp", "vdd"), halves=True)
     loop_row = (matched("p", "bias_p", ("ib", "ib", "vdd"), ("nb", "ib", "vdd"))
                 + matched("p", "tail", ("ct", "ib", "vdd"), ("ct", "ib", "vdd"))
@@ -405,13 +413,13 @@ block_top = y
 trunk_x = {net: x_right + 3.0 + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
 array_x0 = x_right + 3.0 + len(TRUNKS) * TRUNK_PITCH + 4.0
 rows_up = list(reversed(CAP_MAP))
-columns = len(CAP_MAP[0]) + 1
+columns = len(CAP_MAP[0]) + 2
 
 
 def slot(row, column):
     if column < len(CAP_MAP[0]):
         return CAP_NETS[rows_up[row][column]]
-    return SIDE_CAPS.get(row)
+    return SIDE_CAPS.get((column - len(CAP_MAP[0]), row))
 
 
 def ordered(nets):
