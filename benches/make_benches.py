@@ -165,12 +165,13 @@ end
 # ==============================================================================
 
 
-# At ss and -20 C Newton, gmin and source stepping all failed on the whole
-# channel's operating point, and one picosiemens from every node to ground,
-# far below what any node here leaks, lets them converge. Should they fail
-# anyway, ngspice falls back to a transient from zero, whose default 10 us ends
-# with the integrators still slewing and both core outputs at a rail. The
-# fallback therefore runs 2 ms, past the core's settling on both ranges.
+# Guards on the whole channel's operating point. Newton failed on it at ss
+# and -20 C while the kit's MIM series resistor sat on the integrators'
+# virtual grounds, and ngspice's fallback, a transient from zero, stopped
+# after its default 10 us with both core outputs at a rail. The top plates now
+# face the outputs and Newton converges, but should it fail, one picosiemens
+# from every node to ground, far below what any node here leaks, helps it, and
+# the fallback runs 2 ms, past the core's settling on both ranges.
 SHUNT = """.option rshunt=1e12
 """
 OPERATING_POINT = """optran 1 1 1 200n 2m 0

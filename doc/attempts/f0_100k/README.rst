@@ -59,3 +59,12 @@ clamp at vcm plus and minus about 150 mV, or a reset of each integrator
 until ``ready`` together with a bench that starts the AC search from a
 power-up transient. Neither was built in this round, so the row stays
 pending with its best figure.
+
+Later finding
+-------------
+
+The analysis above is wrong. The latched state was the end of ngspice's
+transient fallback after 10 us, not a DC solution (design note 31). With the
+integrating capacitors' top plates on the outputs, Newton converges at ss,
+and f0_100k reads 100.1 kHz at ss_1p08V_m20C with code 12 (trim_100k,
+extracted core, commit b3d0f65).

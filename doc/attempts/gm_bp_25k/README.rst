@@ -14,3 +14,12 @@ The core OTRAs' Cc was raised from 18.2 um to 25.7 um square (twice the
 area). loops at tt_1p20V_27C then read 7.0, 6.2, 7.5 and 6.8 dB, so halving
 the crossover frequency gained only about 2 dB, and the loop gain near
 90 MHz comes from a path that Cc does not set. The change was not kept.
+
+2. Series RC on each OTRA output
+--------------------------------
+
+A series RC from each OTRA output to vss (2.2 kOhm in rppd, two 1.5 pF units)
+with the nulling resistor at 3.2 kOhm gave 14.2, 14.0, 14.5 and 14.3 dB at
+tt_1p20V_27C and 12.4, 12.3, 13.4 and 13.2 dB at ff_1p32V_85C (loops,
+schematic core), with 62 to 71 and 52 to 62 degrees of phase margin. The
+change was kept (design note 32), and the rows are met.
