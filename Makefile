@@ -124,7 +124,7 @@ crossings: cosim
 # code that the search finds at each corner.
 ROBUSTNESS_CORNERS := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
 ROBUSTNESS_RUNS    := $(foreach corner,$(ROBUSTNESS_CORNERS),robustness_25k:$(corner) robustness_100k:$(corner))
-ROBUSTNESS_AT      := --at case=0,1,2,3,4,5,6,7,8,9,10,11,12
+ROBUSTNESS_AT      := --at case=0,1,2,3,4,5,6,7,8,9,10,11,12,13
 
 robustness: cosim
 	$(call records,review/results/robustness,$(ROBUSTNESS_RUNS),$(ROBUSTNESS_AT))

@@ -723,8 +723,9 @@ def behaviour():
 
 # Stimuli beyond the benches' own, one change at a time from 2 mV at f0
 # through 50 kOhm: source 5 and 20 kOhm, vin 10 mV above and below vcm, tone
-# 1.5, 10 and 100 mV, 0.9, 0.97, 1.03 and 1.1 f0, and 10 mV at 3 f0 beside the
-# tone.
+# 1.5, 10 and 100 mV, 0.9, 0.97, 1.03 and 1.1 f0, 10 mV at 3 f0 beside the
+# tone, and 20 mV until 50 us after enable, before arm, then 2 mV, the burst
+# ending at a zero crossing.
 STIMULI = """\
 .param case    = 0
 .param rs      = {{case == 1 ? 5k : case == 2 ? 20k : 50k}}
@@ -732,6 +733,7 @@ STIMULI = """\
 .param tone_mv = {{case == 5 ? 1.5 : case == 6 ? 100 : case == 7 ? 10 : 2}}
 .param ratio   = {{case == 8 ? 0.9 : case == 9 ? 0.97 : case == 10 ? 1.03 : case == 11 ? 1.1 : 1}}
 .param int_mv  = {{case == 12 ? 10 : 0}}
+.param burst_mv = {{case == 13 ? 18 : 0}}
 .param ftone   = {{ratio*{target:g}}}
 .param ten     = 5u
 """
@@ -745,7 +747,9 @@ def robustness(tag):
         "vtone  src    fe     dc 0 ac 1 sin(0 {tone_mv*1m} {ftone})\n"
         "rsrc   src    vin    50k",
         "vtone  tone   fe     dc {vofs} ac 1 sin(0 {tone_mv*1m} {ftone})\n"
-        f"vint   src    tone   dc 0 sin(0 {{int_mv*1m}} {3 * target:g})\n"
+        f"vint   burst  tone   dc 0 sin(0 {{int_mv*1m}} {3 * target:g})\n"
+        "bburst src    burst  v = (time < {ceil((ten + 50u)*ftone)/ftone}) * {burst_mv*1m}\n"
+        "+                    * sin({2*3.141592653589793*ftone}*time)\n"
         "rsrc   src    vin    {rs}")
     body = chip_body(params, pins) + "\n" + PWR_FORCE
     cycles = 45
