@@ -169,9 +169,10 @@ end
 # and -20 C while the kit's MIM series resistor sat on the integrators'
 # virtual grounds, and ngspice's fallback, a transient from zero, stopped
 # after its default 10 us with both core outputs at a rail. The top plates now
-# face the outputs and Newton converges, but should it fail, one picosiemens
-# from every node to ground, far below what any node here leaks, helps it, and
-# the fallback runs 2 ms, past the core's settling on both ranges.
+# face the outputs and Newton converges on the extracted core in the AC
+# searches. Should it fail, one picosiemens from every node to ground, far
+# below what any node here leaks, helps it, and the fallback runs 2 ms, past
+# the core's settling on both ranges.
 SHUNT = """.option rshunt=1e12
 """
 OPERATING_POINT = """optran 1 1 1 200n 2m 0

@@ -317,14 +317,16 @@ capacitor of the lowpass OTRA carried 57 nA, and a transient started from
 that state left it within 50 us (scratch runs of trim_100k's channel at code
 8, schematic core, commit b853681). A fallback of 2 ms gave the settled state
 but took 45 s to 4 minutes an operating point and itself stopped with
-"timestep too small" in some codes. Newton failed because of the kit's MIM
-model, which puts 55 mOhm in series with the top plate: with ideal
-capacitors, and also with the integrating capacitors' top plates turned to
-the outputs, all 32 operating points of both ranges converged by Newton at
-ss (scratch sweep on the extracted core), against 17 of 32 that fell back
-before. The top plates now face the outputs, and trim_25k and trim_100k at
-ss_1p08V_m20C, 28 runs with their mismatch samples, had no fallback (commit
-b3d0f65). The benches keep a 1 pS shunt and a 2 ms fallback as guards.
+"timestep too small" in some codes. On the extracted core, 17 of 32 operating
+points of both ranges at ss fell back, none with ideal capacitors in place of
+the kit's MIM model, which puts 55 mOhm in series with the top plate, and none
+with the integrating capacitors' top plates turned to the outputs (scratch
+sweeps). The top plates now face the outputs, and trim_25k and trim_100k at
+ss_1p08V_m20C, 28 runs with their mismatch samples, had no fallback, nor had
+wake_25k and wake_100k there (commit b3d0f65). The schematic core still falls
+back at ss, with either capacitor and either orientation, so the mechanism is
+not understood and the benches keep a 1 pS shunt and a 2 ms fallback as
+guards.
 
 32. Gain margin of the core OTRAs
 =================================

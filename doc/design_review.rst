@@ -88,8 +88,9 @@ The first ten findings were fixed in the plan before any circuit was drawn.
    * - R10
      - low
      - No bench saw the gated rail: ``rst_n`` could rise at 0.5 V.
-     - ``rst_n`` from a ``vdd_dig`` detector at 0.9 V; twenty kit flip-flops
-       on ``vdd_dig``.
+     - ``rst_n`` from a ``vdd_dig`` detector that releases above the level
+       at which a kit flip-flop captures and holds; twenty kit flip-flops on
+       ``vdd_dig``.
      - supply_ramp prints the ``vdd_dig`` level where ``rst_n`` rises;
        powerdown at ff 85 C with the loaded rail.
 
@@ -188,10 +189,10 @@ commit aeb298f.
      - open: above the 10-minute budget
    * - R10
      - review supply_ramp
-     - ``rst_n`` rises at 0.82 V of ``vdd_dig`` at tt and 0.51 V at ff, before
-       ``vdd_dig`` reaches 0.9 V; the ss run stopped with "timestep too
-       small".
-     - open (rail_detector)
+     - ``rst_n`` rises at 0.74, 0.94 and 0.47 V of ``vdd_dig`` at tt, ss
+       and ff, 0.41, 0.47 and 0.28 V above the capture level of a kit
+       flip-flop, and every run completes (commit 379902a).
+     - met (V8)
    * - S1
      - scratch mismatch run of the preamplifier, tt, 8 samples
      - Output rest spread 97 mV one sigma in the first cut, 18 mV after the
@@ -231,23 +232,32 @@ extracted core, and open cases stand in the pending list.
      - A second, latched DC solution at ss on the 100 kHz range.
      - Scratch copies of trim_100k at tt, ss and ff, codes 0 to 15, with a
        limit on the follower's source current and with node sets.
-     - Open. Neither the limit nor node sets removed the state
-       (the attempts recorded for f0_100k). f0_100k now reads 95.5 kHz at ss, because
-       the search starts at code 8, while wake_25k and wake_100k at ss
-       still miss.
+     - Closed as a misreading. The state was the end of ngspice's 10 us
+       transient fallback, not a DC solution (design note 31). With the
+       integrating capacitors' top plates on the outputs the AC searches
+       converge by Newton at ss, f0_100k reads 100.1 kHz and f0_25k
+       24.7 kHz there, and wake_25k and wake_100k wake in 18.0 and 26.1
+       cycles (trim_*, wake_*, ss_1p08V_m20C, extracted core, commit
+       b3d0f65). The review deck operating_point compares the operating
+       point with a power-up transient and with node sets at the rails.
    * - V2
      - medium
      - Operating points reached only through ngspice's transient fallback.
      - The notes of the sign-off run.
-     - Open. trim_25k, trim_100k, wake_25k, wake_100k, reject_25k,
-       reject_100k and noise still have such a note.
+     - Partly closed. The 28 runs of trim_25k and trim_100k at ss had no
+       fallback. The wake runs fall back once, at the start of the
+       transient with the channel powered down, where the 2 ms fallback
+       ends at rest. The schematic core still falls back at ss, for a
+       reason not found (design note 31).
    * - V3
      - high
      - No hysteresis at the comparator.
      - detect_block at five corners (review).
-     - Open. The reworked detector has about 9 mV of hysteresis where
-       detect_block completes, and that bench stops at three of five
-       corners (design note 30).
+     - Hysteresis of 10.2 to 12.4 mV from a step that follows ``det``
+       through an inverter about 0.3 us after each edge, and detect_block
+       completes at all five corners with the trip at 0.92 to 1.21 mV at
+       the input on the 25 kHz range (review printouts, commit 379902a,
+       design note 33).
    * - V4
      - high
      - Whole-channel transients stop under other stimuli.
@@ -259,17 +269,20 @@ extracted core, and open cases stand in the pending list.
      - medium
      - q_100k_mismatch reached 12.64.
      - trim_100k with 12 samples.
-     - G3 widened to 0.24 um. Q with mismatch spans 7.5 to 10.7 over both
-       ranges' 12 samples, and Q of the 100 kHz range is 9.4 to 11.8 over
-       the corners. The 25 kHz range sits at 6.8 to 8.1, below the stretch
-       window.
+     - G3 at 0.26 um. On the 100 kHz range Q is 9.8 at tt and 11.6 at ss,
+       with samples from 7.5 to 10.5 at tt and 6.6 to 11.9 at ss; the
+       25 kHz range reads 7.6 to 7.8 (trim_*, extracted core, commit
+       b3d0f65, design note 35). The stretch window is missed on the
+       25 kHz range and at ss on the 100 kHz range.
    * - V6
      - medium
      - About 3 dB of gain margin in the core loops.
      - loops, now printing the gain margin, with rows of the project's own
        at 10 dB.
-     - Open. 4.6 to 5.5 dB at tt on the schematic, 6.2 to 7.5 dB with twice
-       the Miller capacitor (the attempts recorded for gm_bp_25k).
+     - A series RC on each OTRA output: 14.0 to 14.5 dB at tt, 12.3 to
+       13.4 dB at ff and 15.4 to 16.1 dB at ss (loops, schematic core,
+       design note 32). loops builds the core from its schematic, so the
+       drawn core's wiring is not in these figures.
    * - V7
      - high
      - CI took 204 core-minutes.
@@ -282,8 +295,11 @@ extracted core, and open cases stand in the pending list.
    * - V8
      - low
      - ``rst_n`` released below the plan's 0.9 V.
-     - supply_ramp (review).
-     - Open, not rerun.
+     - supply_ramp (review), which now finds the ``vdd_dig`` at which a
+       kit flip-flop captures and holds.
+     - ``rst_n`` rises 0.41, 0.47 and 0.28 V above that level at tt, ss and
+       ff, and the ss run completes (review printouts, commit 379902a,
+       design note 34).
    * - V9
      - low
      - Preamplifier output offset 18 mV one sigma.
@@ -294,9 +310,9 @@ extracted core, and open cases stand in the pending list.
      - high
      - Valley droop of 17 mV a cycle at ff and 85 C.
      - detect_block at five corners (review).
-     - Droop 1.2 to 2.6 mV a cycle where detect_block completes, but the
-       held valley now settles slowly after ``arm`` (design note 28), so
-       the case is open.
+     - Droop 1.1 to 2.5 mV a cycle at 25 kHz at all five corners, and the
+       first edge comes 26 to 67 us after ``arm`` with 100 mV peak-to-peak
+       (detect_block, schematic, design note 33).
    * - V11
      - high
      - Input branches above every pair's current are unaffordable.

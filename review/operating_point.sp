@@ -3,8 +3,9 @@ operating point from Newton, from node sets at the rails and from power-up
 * operating_point.sp    bp and lp at rest, three ways, both ranges
 * ------------------------------------------------------------------------------
 * start = 0 leaves the outputs near vcm for Newton and adds a power-up
-* transient from zero. start = 1 to 4 set bp and lp, and the gain nodes
-* behind them, at the four pairs of rails.
+* transient, pwr rising over 10 us from the powered-down state. start = 1 to 4 set bp and lp, and the gain nodes
+* behind them, at the four pairs of rails. Figures carry the range and the
+* code, so bp_rc_115 is bp on range 1 at code 15.
 
 .param code  = 8
 .param rng   = 1
@@ -22,13 +23,14 @@ operating point from Newton, from node sets at the rails and from power-up
 * Supply, logic pins and trim code
 * ==============================================================================
 vdd    vdd    0      {vdd}
-vpwr   pwr    0      {vdd}
+vpwr   pwr    0      dc {vdd} pwl(0 {vdd} 1 {vdd})
 varm   arm    0      {vdd}
 vrng   range  0      {vdd*rng}
 vc3    c3     0      {vdd*b3}
 vc2    c2     0      {vdd*b2}
 vc1    c1     0      {vdd*b1}
 vc0    c0     0      {vdd*b0}
+vstart first  0      {start}
 
 * ==============================================================================
 * Front end: vcm through 50 kOhm
@@ -47,9 +49,17 @@ xdet   vdd 0 bp arm det ib_det                                         gw_detect
 
 .nodeset v(bp)={bp0} v(lp)={lp0} v(xcore.xo1.o1)={o10} v(xcore.xo2.o1)={o20}
 
+* the guards of the channel benches
+.option rshunt=1e12
+
 .control
 set num_threads=1
+optran 1 1 1 200n 2m 0
 let worst = 0
+op
+let first_v = v(first)
+setplot const
+let plain = op1.first_v lt 0.5
 foreach r 0 1
   foreach c 0 8 15
     alterparam rng = $r
@@ -58,16 +68,19 @@ foreach r 0 1
     op
     let bp_op = v(bp)
     let lp_op = v(lp)
-    echo "bp_r$r"_c"$c = $&bp_op"
-    echo "lp_r$r"_c"$c = $&lp_op"
-    if start eq 0
-      tran 1u 3m 0 1u uic
+    set opplot = $curplot
+    echo "bp_rc_$r$c = $&bp_op"
+    echo "lp_rc_$r$c = $&lp_op"
+    if plain
+      let vv = v(vdd)
+      alter @vpwr[pwl] = [ 0 0 10u 0 20u $&vv ]
+      tran 1u 3m 0 1u
       meas tran bp_end avg v(bp) from=2.9m to=3m
       meas tran lp_end avg v(lp) from=2.9m to=3m
-      let dbp = 1000*abs(bp_end - bp_op)
-      let dlp = 1000*abs(lp_end - lp_op)
-      echo "dbp_mv_r$r"_c"$c = $&dbp"
-      echo "dlp_mv_r$r"_c"$c = $&dlp"
+      let dbp = 1000*abs(bp_end - $opplot.bp_op)
+      let dlp = 1000*abs(lp_end - $opplot.lp_op)
+      echo "dbp_mv_rc_$r$c = $&dbp"
+      echo "dlp_mv_rc_$r$c = $&dlp"
       if dbp gt worst
         let worst = dbp
       end
