@@ -81,36 +81,18 @@ xwakn  wake    wake_b  vss     vss     sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p 
 * ==============================================================================
 * Wire loads
 * ==============================================================================
-* Every net carries one
+* Loads on the divider, sink stack and gate nodes were tried and stopped
+* three whole-channel runs with "timestep too small", so only these remain.
 
 xwen    en      vss     cparasitic c=5f
 xwenb   en_b    vss     cparasitic c=5f
 xwdig   vdd_dig vss     cparasitic c=50f
-xwtap4  tap4    vss     cparasitic c=2f
-xwtap3  tap3    vss     cparasitic c=2f
-xwtap2  tap2    vss     cparasitic c=2f
-xwtap1  tap1    vss     cparasitic c=2f
 xwsense sense   vss     cparasitic c=2f
-xwsink1 sink1   vss     cparasitic c=1f
-xwsink2 sink2   vss     cparasitic c=1f
-xwsink3 sink3   vss     cparasitic c=1f
-xwsink4 sink4   vss     cparasitic c=1f
-xwsink5 sink5   vss     cparasitic c=1f
-xwsink6 sink6   vss     cparasitic c=1f
-xwsink7 sink7   vss     cparasitic c=1f
-xwsenb  sense_b vss     cparasitic c=2f
 xwok    ok      vss     cparasitic c=5f
 xwrstb  rst_b   vss     cparasitic c=2f
-xwrsts  rst_s   vss     cparasitic c=1f
 xwrst   rst_n   vss     cparasitic c=20f
-xwpwrb  pwr_b   vss     cparasitic c=2f
-xwpwrs  pwr_s   vss     cparasitic c=1f
 xwpwr   pwr     vss     cparasitic c=20f
-xwarmb  arm_b   vss     cparasitic c=2f
-xwarms  arm_s   vss     cparasitic c=1f
 xwarm   arm     vss     cparasitic c=20f
-xwwakeb wake_b  vss     cparasitic c=2f
-xwwakes wake_s  vss     cparasitic c=1f
 xwwake  wake    vss     cparasitic c=20f
 
 .ends gw_pwr

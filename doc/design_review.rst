@@ -263,8 +263,12 @@ extracted core, and open cases stand in the pending list.
      - Whole-channel transients stop under other stimuli.
      - ``make robustness`` (13 stimuli, both ranges, tt, ss and ff) is
        written and was not run, and design note 26.
-     - Open. Stops at the power-up edge follow the step sequence, and the
-       bridge timing only moved them.
+     - Open. ``make robustness`` with 14 stimuli (a 20 mV burst before
+       ``arm`` added) ran 84 whole-channel runs on the schematic core
+       (commit 8f60ef6, review/results/robustness). 81 completed, and
+       every completed run with at least 2 mV within 3% of f0 woke, in 17.6
+       to 26.7 cycles. The 25 kHz range stopped in cases 5 and 13 at ss
+       and case 10 at ff, so the cause of the stops is still not removed.
    * - V5
      - medium
      - q_100k_mismatch reached 12.64.
