@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim generated test typical signoff review crossings robustness clean
+.PHONY: all cosim generated test typical signoff review crossings robustness operating-point clean
 
 all: cosim
 
@@ -128,6 +128,14 @@ ROBUSTNESS_AT      := --at case=0,1,2,3,4,5,6,7,8,9,10,11,12,13
 
 robustness: cosim
 	$(call records,review/results/robustness,$(ROBUSTNESS_RUNS),$(ROBUSTNESS_AT))
+
+# The channel's operating point from Newton, from node sets with the core
+# outputs at each pair of rails, and from a power-up transient.
+OPERATING_POINT_RUNS := operating_point:ss_1p08V_m20C operating_point:ff_1p32V_85C
+OPERATING_POINT_AT   := --at start=0,1,2,3,4
+
+operating-point:
+	$(call records,review/results,$(OPERATING_POINT_RUNS),$(OPERATING_POINT_AT))
 
 clean:
 	rm -rf build

@@ -177,13 +177,17 @@ SHUNT = """.option rshunt=1e12
 """
 OPERATING_POINT = """optran 1 1 1 200n 2m 0
 """
+# A transient bench starts from the channel powered down, whose bias and core
+# carry no current, so its fallback needs only 100 us.
+TRANSIENT_POINT = """optran 1 1 1 200n 100u 0
+"""
 
 
-def deck(name, about, title, body, control, shunt=True):
+def deck(name, about, title, body, control, shunt=True, start=OPERATING_POINT):
     if shunt:
         body = body + "\n" + SHUNT
     text = title + "\n" + BANNER.format(name=name + ".sp", about=about) + "\n"
-    text += body + "\n.control\nset num_threads=1\n" + OPERATING_POINT + control + ".endc\n.end\n"
+    text += body + "\n.control\nset num_threads=1\n" + start + control + ".endc\n.end\n"
     (HERE / f"{name}.sp").write_text(text)
 
 
@@ -395,7 +399,7 @@ rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
 
 def run_to_wake(step, stop, target):
     """Transient that ends three cycles after wake rises."""
-    return (
+    return TRANSIENT_POINT + (
         "stop when v(wake) > 0.6\n"
         f"tran {step:g} {stop:g} 0 {step:g}\n"
         "let t_end = time[length(time) - 1]\n"
@@ -437,7 +441,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
     if harmonic == 1:
         control += run_to_wake(step, stop, target)
     else:
-        control += f"tran {step:g} {stop:g} 0 {step:g}\n"
+        control += TRANSIENT_POINT + f"tran {step:g} {stop:g} 0 {step:g}\n"
     control += (
         "let t_end = time[length(time) - 1]\n"
         f"let t_from = t_end - {10 / target:g}\n"
@@ -519,7 +523,7 @@ def settle():
         'echo "ready_us = $&ready_us"\n'
     )
     deck("settle", "bias and tuning settling from enable",
-         "settling of bias and tuning after enable", body, control, shunt=False)
+         "settling of bias and tuning after enable", body, control, shunt=False, start=TRANSIENT_POINT)
 
 
 def startup():
@@ -542,7 +546,7 @@ def startup():
         'echo "start_ratio = $&start_ratio"\n'
     )
     deck("startup", "bias start-up after a slow supply ramp",
-         "bias start-up on a slow supply ramp", body, control, shunt=False)
+         "bias start-up on a slow supply ramp", body, control, shunt=False, start=TRANSIENT_POINT)
 
 
 def power():
@@ -565,7 +569,7 @@ def power():
         'echo "active_uw = $&active_uw"\n'
     )
     deck("power", "active supply power with the tone present",
-         "active power of the whole channel", body, control, shunt=False)
+         "active power of the whole channel", body, control, shunt=False, start=TRANSIENT_POINT)
 
 
 def powerdown():
@@ -583,7 +587,7 @@ def powerdown():
         'echo "idd_na = $&idd_na"\n'
     )
     deck("powerdown", "supply current with en low, clock stopped",
-         "power-down current of the whole channel", body, control, shunt=False)
+         "power-down current of the whole channel", body, control, shunt=False, start=TRANSIENT_POINT)
 
 
 # ==============================================================================

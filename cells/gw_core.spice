@@ -20,8 +20,8 @@ xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
 * ==============================================================================
 * Bandpass integrator (lossy, inverting from lp)
 * ==============================================================================
-* G1c = 25 G3 = 8.7 uS, centre gain 25
-xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.14u l=10u
+* G1c = 25 G3 = 9.4 uS, centre gain 25, widened with G3
+xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.32u l=10u
 * G3 about G/9, three thirds of a unit in series. The OTRAs' lag raises Q
 * on the 100 kHz range, most at ss and -20 C, and G3 is sized so that Q there
 * stays below 12 while the 25 kHz range stays above 7.

@@ -18,7 +18,7 @@ PNG_PATH = "doc/gw_core_layout.png"
 # ==============================================================================
 
 MOSC_L       = 10.0
-G1_W         = 2.14      # drawn as two parallel halves
+G1_W         = 2.32      # drawn as two parallel halves
 G2_W         = 0.77
 G3_W         = 0.26
 G4_W         = 0.77

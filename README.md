@@ -121,7 +121,8 @@ Two commands cover normal use. The first runs the whole channel at typical
 with a 2 mV tone at 25 kHz and prints the wake latency. The second is the
 test that CI runs: it checks that the generated decks are current, builds the
 sequencer library and the core's layout, runs the unit tests and the layout
-rule counts, signs off the drawn core and then the whole channel, and prints
+rule counts, signs off the drawn core with its two planted faults and then
+the whole channel, and prints
 each bench's wall time, the total core-minutes and the open items.
 
 ```
@@ -133,7 +134,9 @@ Longer records run outside CI and write their printouts under
 review/results/: `make review` (the review cases), `make crossings` (each
 block's shortest bench at the crossings of supply, temperature and the
 resistor and capacitor corners) and `make robustness` (whole-channel wake
-under thirteen stimuli beyond the benches' own). `make layout` draws the core
+under fourteen stimuli beyond the benches' own), and `make operating-point`
+solves the channel's rest from node sets at the rails and from power-up.
+These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
 layout's latch-up and wide-metal spacing counts.
 
