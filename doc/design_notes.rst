@@ -380,6 +380,9 @@ there against 10.6 at tt, because the OTRAs' lag raises Q in proportion to
 f0 and the lag is largest at ss and -20 C. The 25 kHz range reads 7.6 to
 8.4. G3 went from 0.24 to 0.26 um, which gives Q of 11.6 at ss and 9.8 at tt
 on the 100 kHz range and 7.6 to 7.8 on the 25 kHz range (trim_*, extracted
-core, commit b3d0f65). The stretch window of 9 to 11 is missed on the
-25 kHz range and at ss on the 100 kHz range; a branch current that holds
-over corners would cut the lag at ss (replica_current).
+core, commit b3d0f65). One sample of wake_25k_untrimmed at tt then did not
+wake in the CI run of commit 0b56d6c, and G1 went from 2.14 to 2.32 um to
+bring the centre gain G1c/G3, which the wider G3 had cut by 8%, back to 25.
+The stretch window of 9 to 11 is missed on the 25 kHz range and at ss on
+the 100 kHz range. A branch current that holds over corners would cut the
+lag at ss (replica_current).

@@ -246,8 +246,8 @@ extracted core, and open cases stand in the pending list.
      - The notes of the sign-off run.
      - Partly closed. The 28 runs of trim_25k and trim_100k at ss had no
        fallback. The wake runs fall back once, at the start of the
-       transient with the channel powered down, where the 2 ms fallback
-       ends at rest. The schematic core still falls back at ss, for a
+       transient with the channel powered down, where a fallback of 100 us
+       suffices because the bias and core carry no current. The schematic core still falls back at ss, for a
        reason not found (design note 31).
    * - V3
      - high
@@ -293,9 +293,9 @@ extracted core, and open cases stand in the pending list.
      - tools/bench_times.py in CI.
      - The trim search runs on the channel itself and stops once bracketed,
        and a wake run ends three cycles after ``wake``. The clean-clone CI
-       run of commit 7cc0c17, with the extracted core, took 76.3
-       core-minutes and 10.5 minutes on 8 cores, and its longest run 302 s
-       (reject_25k at ss).
+       run of commit 6fb4823, with the extracted core, took 69.0
+       core-minutes and 10.2 minutes on 8 cores, and its longest run 162 s
+       (reject_100k at ss).
    * - V8
      - low
      - ``rst_n`` released below the plan's 0.9 V.
@@ -337,8 +337,9 @@ extracted core, and open cases stand in the pending list.
      - Stops reach the benches once the extracted core changes the steps.
      - The CI runs on the extracted core.
      - Seen: five runs stopped at the power-up edge in a whole run of
-       commit 3208ff6 (design note 26), and bias_startup at ss stops in the
-       CI run.
+       commit 3208ff6 (design note 26). In the CI run of commit 6fb4823
+       bias_startup at ss completed, but wake_25k and reject_25k at ss and
+       one sample of wake_100k_untrimmed stopped. Open (transient_stops).
    * - V15
      - low
      - The 100 core-minute budget was not shown.
