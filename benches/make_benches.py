@@ -165,14 +165,14 @@ end
 # ==============================================================================
 
 
-# Guards on the whole channel's operating point. Newton failed on it at ss
-# and -20 C while the kit's MIM series resistor sat on the integrators'
-# virtual grounds, and ngspice's fallback, a transient from zero, stopped
-# after its default 10 us with both core outputs at a rail. The top plates now
-# face the outputs and Newton converges on the extracted core in the AC
-# searches. Should it fail, one picosiemens from every node to ground, far
-# below what any node here leaks, helps it, and the fallback runs 2 ms, past
-# the core's settling on both ranges.
+# Guards on the whole channel's operating point. At ss and -20 C Newton failed
+# on the extracted channel until the integrating capacitors' top plates, which
+# carry the kit's MIM series resistor, were turned to the outputs, and
+# ngspice's fallback, a transient from zero, had stopped after its default
+# 10 us with both core outputs at a rail (design notes, section 31). Should
+# Newton fail again, one picosiemens from every node to ground, far below what
+# any node here leaks, helps it, and the fallback runs 2 ms, past the core's
+# settling on both ranges.
 SHUNT = """.option rshunt=1e12
 """
 OPERATING_POINT = """optran 1 1 1 200n 2m 0
@@ -183,12 +183,13 @@ TRANSIENT_POINT = """optran 1 1 1 200n 100u 0
 """
 
 
-def deck(name, about, title, body, control, shunt=True, start=OPERATING_POINT):
+def deck(name, about, title, body, control, shunt=True, start=OPERATING_POINT,
+         folder=HERE):
     if shunt:
         body = body + "\n" + SHUNT
     text = title + "\n" + BANNER.format(name=name + ".sp", about=about) + "\n"
     text += body + "\n.control\nset num_threads=1\n" + start + control + ".endc\n.end\n"
-    (HERE / f"{name}.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
 
 
 def trim(tag):
@@ -601,10 +602,7 @@ CORE_SPLIT = CORE_OPEN.replace("bpo", "bp").replace("lpo", "lp")
 
 
 def review_deck(name, about, title, body, control):
-    body = body + "\n" + SHUNT
-    text = title + "\n" + BANNER.format(name=name + ".sp", about=about) + "\n"
-    text += body + "\n.control\nset num_threads=1\n" + OPERATING_POINT + control + ".endc\n.end\n"
-    (REVIEW / f"{name}.sp").write_text(text)
+    deck(name, about, title, body, control, folder=REVIEW)
 
 
 def common_mode():

@@ -45,10 +45,10 @@ xg2   bp   p2   n2   va   vb   vss  gw_mosc2 w=0.77u l=10u
 * to 1.31 pF to keep the ranges exactly 4:1. Switches sit on the
 * virtual-ground side, where the voltage is constant.
 * Top plates face the outputs. The kit's MIM model puts 55 mOhm in series
-* with the top plate, and on the virtual grounds that node made Newton fail on
-* the extracted channel's operating point at ss and -20 C. The bottom plate's Metal5
-* parasitic, about 1% of the bank, loads the common-gate inputs with a pole
-* above 100 MHz.
+* with the top plate, and on the virtual grounds that node made Newton fail
+* on the extracted channel's operating point at ss and -20 C. The bottom
+* plate's Metal5 parasitic, about 1% of the bank, loads the common-gate
+* inputs with a pole above 100 MHz.
 xc1f1 bp   n1   cap_cmim w=31.5u l=31.5u
 xc1f2 bp   n1   cap_cmim w=31.5u l=31.5u
 xc1f3 bp   n1   cap_cmim w=29.5u l=29.5u
