@@ -80,13 +80,14 @@ rules:
 # it, failures included.
 
 # $(call records,FOLDER,BENCH:CORNER ...,EXTRA) runs each bench at its corner
-# and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
+# and writes FOLDER/BENCH.CORNER.txt, whose first line is the command. JOBS
+# caps the cores of each run.
 define records
 	mkdir -p $(1)
 	@for run in $(2); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  out=$(1)/$$bench.$$corner.txt; \
-	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples 0$(if $(3), $(3))"; \
+	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples 0$(if $(JOBS), -j $(JOBS))$(if $(3), $(3))"; \
 	  echo "$$command" > $$out; \
 	  $$command >> $$out 2>&1 || true; \
 	  echo "$$out"; \

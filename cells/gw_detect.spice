@@ -104,21 +104,26 @@ xfrl   vss  divlo reflo reflo sg13_lv_pmos w=16u l=1u  ng=1 ad=5.44p  as=5.44p  
 * ==============================================================================
 * Comparator
 * ==============================================================================
-* two 0.25 uA pairs compare sig - hold with refhi - reflo
-xt1    t1   nb   vss  vss  sg13_lv_nmos w=0.5u  l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xt2    t2   nb   vss  vss  sg13_lv_nmos w=0.5u  l=2u  ng=1 ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
-xa1    x    sig  t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
+* Two pairs compare sig - hold with refhi - reflo. In weak inversion a
+* tail mismatch scales one pair's gain against the other's, so the tails are
+* long and wide. The longer channel draws more from the same bias line, and
+* the detector takes 0.7 uA more at typical.
+xt1    t1   nb   vss  vss  sg13_lv_nmos w=2u    l=8u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u     $ 16 um2 for matching
+xt2    t2   nb   vss  vss  sg13_lv_nmos w=2u    l=8u  ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xa1    x    sig  t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u   $ larger gates slowed the 14 nA followers at 100 kHz
 xb1    y    hold t1   vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 xa2    x    reflo t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 xb2    y    refhi t2  vss  sg13_lv_nmos w=5u    l=2u  ng=1 ad=1.7p   as=1.7p   pd=10.68u ps=10.68u
 * Diode loads with a cross-coupled pair 15% narrower: gain about 7 times a
 * diode load's, no regeneration. The hysteresis is the step on the hold node,
 * because a cross-coupled pair wide enough for it stopped whole-channel
-* transients at its regenerative flips.
-xdx    x    x    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xdy    y    y    vdd  vdd  sg13_lv_pmos w=1u    l=1u  ng=1 ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xkx    x    y    vdd  vdd  sg13_lv_pmos w=0.85u l=1u  ng=1 ad=0.29p  as=0.29p  pd=2.38u  ps=2.38u
-xky    y    x    vdd  vdd  sg13_lv_pmos w=0.85u l=1u  ng=1 ad=0.29p  as=0.29p  pd=2.38u  ps=2.38u
+* transients at its regenerative flips. The loads' own mismatch reaches the
+* input almost whole, so they are 9 um2 each: at 1 um2 the trip spread 13 mV
+* peak-to-peak one sigma over eight samples at typical.
+xdx    x    x    vdd  vdd  sg13_lv_pmos w=3u    l=3u  ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u     $ 9 um2 for matching
+xdy    y    y    vdd  vdd  sg13_lv_pmos w=3u    l=3u  ng=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
+xkx    x    y    vdd  vdd  sg13_lv_pmos w=2.55u l=3u  ng=1 ad=0.87p  as=0.87p  pd=5.78u  ps=5.78u     $ 85% of the diode
+xky    y    x    vdd  vdd  sg13_lv_pmos w=2.55u l=3u  ng=1 ad=0.87p  as=0.87p  pd=5.78u  ps=5.78u
 * slow the latch nodes
 xcx    x    vss  cap_cmim w=4u l=4u
 xcy    y    vss  cap_cmim w=4u l=4u

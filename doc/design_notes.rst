@@ -386,3 +386,21 @@ bring the centre gain G1c/G3, which the wider G3 had cut by 8%, back to 25.
 The stretch window of 9 to 11 is missed on the 25 kHz range and at ss on
 the 100 kHz range. A branch current that holds over corners would cut the
 lag at ss (replica_current).
+
+36. Trip spread of the comparator
+=================================
+
+Sample 4 of wake_25k_untrimmed at tt did not wake with 103 mV peak-to-peak
+at ``bp``: in a rerun of that sample, sig - hold peaked 18.7 mV above
+refhi - reflo each cycle and the comparator never switched. detect_block
+with the kit's mismatch models on eight samples at tt gave trips of 68 to
+104 mV peak-to-peak, about 13 mV one sigma against 84 mV. The two pairs'
+tails (1 um2) set each pair's gain in weak inversion, and the 1 um2 loads
+with their cross-coupled pair reach the input almost whole. Tails of 16 um2
+and loads of 9 um2 brought the eight samples to 72 to 90 mV (scratch runs
+of detect_block at tt with mismatch, cells of commit 3e1589a plus this
+change). Input devices of four times the area were tried as well and raised
+the trip at 100 kHz by 6 mV, because their gates slowed the 14 nA
+followers, so the inputs stay at 10 um2. detect_block gives a trip at the
+input of 0.92 to 1.33 mV at tt, ss and ff (schematic), and the four samples
+of wake_25k_untrimmed woke in 18.0 to 23.2 cycles at tt.

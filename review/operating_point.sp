@@ -3,9 +3,10 @@ operating point from Newton, from node sets at the rails and from power-up
 * operating_point.sp    bp and lp at rest, three ways, both ranges
 * ------------------------------------------------------------------------------
 * start = 0 leaves the outputs near vcm for Newton and adds a power-up
-* transient, pwr rising over 10 us from the powered-down state. start = 1 to 4 set bp and lp, and the gain nodes
-* behind them, at the four pairs of rails. Figures carry the range and the
-* code, so bp_rc_115 is bp on range 1 at code 15.
+* transient, pwr rising over 10 us from the powered-down state. start = 1 to
+* 4 set bp and lp, and the gain nodes behind them, at the four pairs of rails.
+* Figures carry the range and the code, so bp_rc_115 is bp on range 1 at
+* code 15.
 
 .param code  = 8
 .param rng   = 1
@@ -55,7 +56,7 @@ xdet   vdd 0 bp arm det ib_det                                         gw_detect
 .control
 set num_threads=1
 optran 1 1 1 200n 2m 0
-let worst = 0
+set worst = 0
 op
 let first_v = v(first)
 setplot const
@@ -68,28 +69,34 @@ foreach r 0 1
     op
     let bp_op = v(bp)
     let lp_op = v(lp)
-    set opplot = $curplot
+    set bpop = "$&bp_op"
+    set lpop = "$&lp_op"
     echo "bp_rc_$r$c = $&bp_op"
     echo "lp_rc_$r$c = $&lp_op"
     if plain
       let vv = v(vdd)
-      alter @vpwr[pwl] = [ 0 0 10u 0 20u $&vv ]
+      set rail = "$&vv"
+      alter @vpwr[dc] = 0
+      alter @vpwr[pwl] = [ 0 0 10u 0 20u $rail ]
       tran 1u 3m 0 1u
       meas tran bp_end avg v(bp) from=2.9m to=3m
       meas tran lp_end avg v(lp) from=2.9m to=3m
-      let dbp = 1000*abs(bp_end - $opplot.bp_op)
-      let dlp = 1000*abs(lp_end - $opplot.lp_op)
+      let dbp = 1000*abs(bp_end - $bpop)
+      let dlp = 1000*abs(lp_end - $lpop)
       echo "dbp_mv_rc_$r$c = $&dbp"
       echo "dlp_mv_rc_$r$c = $&dlp"
-      if dbp gt worst
-        let worst = dbp
+      if dbp gt $worst
+        set worst = "$&dbp"
       end
-      if dlp gt worst
-        let worst = dlp
+      if dlp gt $worst
+        set worst = "$&dlp"
       end
+      alter @vpwr[dc] = $rail
     end
   end
 end
-echo "power_up_difference_mv = $&worst"
+if plain
+  echo "power_up_difference_mv = $worst"
+end
 .endc
 .end
