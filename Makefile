@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim generated test typical signoff review crossings robustness operating-point clean
+.PHONY: all cosim generated test typical signoff review crossings robustness operating-point lowpass-peak clean
 
 all: cosim
 
@@ -79,14 +79,15 @@ rules:
 # Each run's printout is kept under review/results/ with the command that made
 # it, failures included.
 
-# $(call records,FOLDER,BENCH:CORNER ...,EXTRA) runs each bench at its corner
-# and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
+# $(call records,FOLDER,BENCH:CORNER ...,EXTRA,SAMPLES) runs each bench at its
+# corner and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
+# SAMPLES is the mismatch sample count, none when left out.
 define records
 	mkdir -p $(1)
 	@for run in $(2); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
 	  out=$(1)/$$bench.$$corner.txt; \
-	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples 0$(if $(3), $(3))"; \
+	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples $(or $(4),0)$(if $(3), $(3))"; \
 	  echo "$$command" > $$out; \
 	  $$command >> $$out 2>&1 || true; \
 	  echo "$$out"; \
@@ -136,6 +137,13 @@ OPERATING_POINT_AT   := --at start=0,1,2,3,4
 
 operating-point:
 	$(call records,review/results,$(OPERATING_POINT_RUNS),$(OPERATING_POINT_AT))
+
+# Rest levels and the lowpass peak under a tone at f0, vin 10 mV either side
+# of vcm, on twelve mismatch samples. Two cores keep it beside other work.
+LOWPASS_PEAK_RUNS := lowpass_peak:ss_1p08V_m20C lowpass_peak:ff_1p32V_85C
+
+lowpass-peak:
+	$(call records,review/results,$(LOWPASS_PEAK_RUNS),-j 2,12)
 
 clean:
 	rm -rf build

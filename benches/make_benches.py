@@ -79,7 +79,7 @@ CORE = "xcore  vdd 0 amp bp lp range va vb ib_bp ib_lp vcm vcg pwr            gw
 # preamplifier and the core from their passive networks and OTRAs.
 AMP_OPEN = """\
 xampn  0 vin amp ap an va vb                                           gw_amp_net
-xampo  vdd 0 ap an ampo ib_amp vcm vcg pwr                             gw_otra cw=12.9u ibr=1 lcg=4u wo1=2u wsf=4u"""
+xampo  vdd 0 ap an ampo ib_amp vcm vcg pwr                             gw_otra cw=12.9u ibr=1 lcg=4u wo1=3.8u wsf=4u"""
 CORE_OPEN = """\
 xcoren vdd 0 amp bp lp p1 n1 p2 n2 range va vb vcm                     gw_core_net
 xbpo   vdd 0 p1 n1 bpo ib_bp vcm vcg pwr                               gw_otra
@@ -689,6 +689,69 @@ def lowpass_rest():
                 "rest levels of the channel with the input 10 mV off vcm", body, control)
 
 
+# A tone at f0 rings up with a time constant of Q/(pi f0), under four cycles
+# at Q = 11, so the last 3 of 20 cycles from rest see the envelope within 1%
+# of its end.
+PEAK_CYCLES = 20
+PEAK_WINDOW = 3
+
+
+def lowpass_peak():
+    body = CODE_BITS.format(rng=0) + "\n.param vin_offset = 0\n.param tone_mv = 2\n.param ftone = 25k\n"
+    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE).replace(
+        "vtone  src    fe     dc 0 ac 1",
+        "vtone  src    fe     dc {vin_offset} ac 1 sin({vin_offset} {tone_mv*1m} {ftone})")
+    offsets = (("minus", -0.01), ("zero", 0), ("plus", 0.01))
+
+    # Vectors made before the first analysis sit in the constant plot, where
+    # every later analysis still finds them.
+    control = "* figures carried across analyses\n"
+    names = ["code_best", "err_best", "f0_best", "q_best", "gain_best", "f0_code8", "step", "k",
+             "searching", "period", "tstep", "t_stop", "t_from"]
+    names += [f"{kind}_{tag}" for tag in RANGES for kind in ("code", "f0")]
+    for name in names:
+        control += f"let {name} = 0\n"
+    control += "let lp_high_v = 0\nlet lp_low_v = 1e3\nlet room_mv = 1e3\n\n"
+    control += "* rest levels at code 8, the tone source at rest\n"
+    for label, offset in offsets:
+        control += f"alterparam vin_offset = {offset}\nreset\nop\n"
+        for node in ("amp", "bp", "lp"):
+            control += (f"let {node}_{label}_mv = 1000*(v({node}) - v(vcm))\n"
+                        f'echo "{node}_rest_{label}_mv = $&{node}_{label}_mv"\n')
+    for tag, (rng, target) in RANGES.items():
+        control += (f"\n* {tag} range: best code, then the tone at its f0\n"
+                    f"alterparam vin_offset = 0\nalterparam rng = {rng}\n")
+        control += SEARCH.format(low=target / 4, high=target * 4, target=target)
+        control += (f"let code_{tag} = code_best\n"
+                    f"let f0_{tag} = f0_best\n"
+                    f'echo "code_{tag} = $&code_{tag}"\n'
+                    f'echo "f0_{tag}_hz = $&f0_{tag}"\n')
+        for label, offset in offsets[::2]:
+            case = f"{tag}_{label}"
+            control += (f"alterparam code = $&code_{tag}\n"
+                        f"alterparam ftone = $&f0_{tag}\n"
+                        f"alterparam vin_offset = {offset}\n"
+                        "reset\n"
+                        f"let period = 1/f0_{tag}\n"
+                        "let tstep = period/40\n"
+                        f"let t_stop = {PEAK_CYCLES}*period\n"
+                        f"let t_from = {PEAK_CYCLES - PEAK_WINDOW}*period\n"
+                        "tran $&tstep $&t_stop 0 $&tstep\n"
+                        f"meas tran high_{case} max v(lp) from=$&t_from to=$&t_stop\n"
+                        f"meas tran low_{case} min v(lp) from=$&t_from to=$&t_stop\n"
+                        f"meas tran vb_{case} avg v(vb) from=$&t_from to=$&t_stop\n"
+                        f'echo "lp_high_{case}_v = $&high_{case}"\n'
+                        f'echo "lp_low_{case}_v = $&low_{case}"\n'
+                        f"let lp_high_v = max(lp_high_v, high_{case})\n"
+                        f"let lp_low_v = min(lp_low_v, low_{case})\n"
+                        f"let room_mv = min(room_mv, 1000*(vb_{case} - high_{case}))\n")
+    control += ('echo "lp_high_v = $&lp_high_v"\n'
+                'echo "lp_low_v = $&lp_low_v"\n'
+                'echo "vb_above_lp_mv = $&room_mv"\n')
+    review_deck("lowpass_peak", "rest levels and lowpass peak, vin off vcm",
+                "rest levels and lowpass peak under a tone at f0, vin off vcm", body, control)
+
+
 def behaviour():
     """Overload, re-enable and silence on the whole channel, 25 kHz range."""
     params = CODE_BITS.format(rng=0)
@@ -790,6 +853,7 @@ def main():
     common_mode()
     branch_current()
     lowpass_rest()
+    lowpass_peak()
     behaviour()
     robustness("25k")
     robustness("100k")

@@ -9,7 +9,9 @@ xnet  vss  vin  out  inp  inn  va   vb   gw_amp_net
 * Cc 0.25 pF, closed-loop bandwidth G2/Cc of 320 kHz. Input branches at 1 uA,
 * a quarter of the core's, because the common-mode current here is small and
 * the offset current over G2 sets the output's rest level.
-xotra vdd  vss  inp  inn  out  ib  vsg  vcg  pwr  gw_otra cw=12.9u ibr=1 lcg=4u wo1=2u wsf=4u
+* wo1 is 3.8 um, not 2 um, because the extra gain-stage current nulls the
+* systematic output offset: 11 mV at 2 um, 4.5 mV at 3 um, -1.3 mV at 4 um (tt).
+xotra vdd  vss  inp  inn  out  ib  vsg  vcg  pwr  gw_otra cw=12.9u ibr=1 lcg=4u wo1=3.8u wsf=4u
 .ends gw_amp
 
 * ==============================================================================
