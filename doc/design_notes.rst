@@ -404,3 +404,20 @@ the trip at 100 kHz by 6 mV, because their gates slowed the 14 nA
 followers, so the inputs stay at 10 um2. detect_block gives a trip at the
 input of 0.92 to 1.33 mV at tt, ss and ff (schematic), and the four samples
 of wake_25k_untrimmed woke in 18.0 to 23.2 cycles at tt.
+
+37. Preamplifier offset
+=======================
+
+The preamplifier's output rests at the offset current of its input branches
+over G2, and G2 is 0.5 uS, so 1% of its 1 uA sinks moves the output by
+20 mV. Over 30 samples at tt its rest spread 26 mV one sigma (scratch runs
+of bias, tune and preamplifier, schematic), with the sinks the largest part,
+then the common-gate pair and the mirror; the 18 mV of the first build came
+from eight samples. With mismatch off the output rested 11 mV high, because
+the gain stage's sink carried less than the mirror delivered, and the gain
+stage went from 2 to 3.8 um, which brings that near zero at tt and to
+-3.5 mV at ff. Sinks four devices long, a wider common-gate pair, a mirror
+of four times the area and a wider gain stage cut the spread only to 14 mV
+at ss and ff over 20 samples, and the area for 9 mV would bring the
+mirror's pole toward the loop's 320 kHz bandwidth. An offset null before
+``arm`` is the remaining fix (offset_null).
