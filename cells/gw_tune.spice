@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 .subckt gw_tune vdd vss pwr ib code3 code2 code1 code0 vsg va vb vcg
 
-* String length from vb to tap 8. dV at code 8 is 0.100 V at typical and scales
-* with this length; the other taps keep their ratios.
+* String length from vb to tap 8. The servo sets dV at tap 8, and this length
+* sets the string current, about 1 uA at typical.
 .param tap8_length=196.9u
 
 * ==============================================================================
@@ -24,19 +24,24 @@ xc3n    code3_n code3   vss    vss   sg13_lv_nmos w=0.15u  l=0.13u ng=1 ad=0.05p
 * ==============================================================================
 * Bias mirror
 * ==============================================================================
-* Wide PMOS run in weak inversion, so the string source keeps its current with
-* 0.12 V across it at the top code.
-xin     ib      ib      vdd    vdd   sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ weak inversion, low saturation voltage
+xin     ib      ib      vdd    vdd   sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ weak inversion, 1 uA reference
 xinoff  ib      pwr     vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xstr    tap15   ib      vdd    vdd   sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 1 uA string current
-xfeed   vb      ib      vdd    vdd   sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 1 uA, vb near 0.85 V with the string
 
 * ==============================================================================
 * VT replica
 * ==============================================================================
-* The MOS-C unit device, diode-connected, carries the feed and the string
-* current, so vb sits one MOS-C VT plus about 0.35 V above vsg.
-xrep    vb      vb      vsg    vss   sg13_lv_nmos w=1u     l=8u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ MOS-C unit device
+* The feed is a resistor from vdd, so the replica current does not rise with
+* temperature as the bias current does. Near 1.4 uA the unit device sits close
+* to its zero-temperature-coefficient point, and vrep stays near 0.85 V from
+* -20 to 85 C at ss, which leaves the string room at 1.08 V and 85 C.
+* The main string's current leaves vb through a copy (xsk). When the string
+* source runs short of room the copy takes more than the string delivers, and
+* vb sinks below vrep through xrtie while the replica pair on vrep keeps its
+* bias.
+xfsw    feed    pwr_n   vdd    vdd   sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ opens the feed in power-down
+xrfeed  feed    vrep    vss         rppd         w=0.5u   l=310u   b=0                                           $ 1.4 uA at ss and 1.08 V
+xrep    vrep    vrep    vsg    vss   sg13_lv_nmos w=1u     l=8u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ MOS-C unit device
+xrtie   vrep    vb      vss         rppd         w=0.5u   l=38u    b=0                                           $ 20 kOhm, room for vb to sink
 
 * ==============================================================================
 * Tap string
@@ -101,21 +106,75 @@ xsva0   va      code3   c0     vdd   sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p
 xsva1   va      code3_n c1     vdd   sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ==============================================================================
-* Start-up boost
+* Conductance servo
 * ==============================================================================
-* The 30 pF on va and vb would take about 15 us to slew on the feed current
-* alone. Both are charged until a copy of the replica at three quarters of its
-* current trips, which is always short of the final level of either. The
-* NAND returns to vsg because sense only falls to about 0.15 V above it.
-xsnp    sense   ib      vdd    vdd   sg13_lv_pmos w=12u    l=4u    ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u   $ 1.5 uA, trips at 75% of replica current
-xsnn    sense   vb      vsg    vss   sg13_lv_nmos w=1u     l=8u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsnoff  sense   pwr     vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xndp1   boost_n pwr     vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xndp2   boost_n sense   vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xndn1   boost_n pwr     stack  vss   sg13_lv_nmos w=0.5u   l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xndn2   stack   sense   vsg    vss   sg13_lv_nmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xbstb   vb      boost_n vdd    vdd   sg13_lv_pmos w=0.5u   l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ about 10 uA
-xbsta   va      boost_n vdd    vdd   sg13_lv_pmos w=0.5u   l=2u    ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* A replica pair at the tap 8 voltage is held at G = 1/R_ref, and the string
+* current follows from it, so f0 goes as 1/(R C) at every corner. Device a,
+* and device b with R_ref beside it, each take their drain current through an
+* equal resistor from the feed, and the amplifier sets the string current
+* until both drains meet. Amplifier offset and feed mismatch count three to
+* four times over, because the pair's own conductance is that many times G,
+* hence the long devices and the resistor feeds.
+
+* replica string, half the current on twice the length, so its top sits near
+* tap15 and both string sources see about the same drain voltage
+xrra    vrep    replica_tap vss     rppd         w=0.5u   l={2*tap8_length}         b=0                         $ tap 8 voltage
+xrrb    replica_tap replica_top vss rppd         w=0.5u   l={2*tap8_length*0.38191} b=0                         $ rest of the string
+
+* replica pair, four units in series on each side
+xpa1    drain_a replica_tap pa1    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ core MOS-C length, 1/40 keeps the drains near 0.45 uA
+xpa2    pa1     replica_tap pa2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpa3    pa2     replica_tap pa3    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpa4    pa3     replica_tap vsg    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb1    drain_b vrep        pb1    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb2    pb1     vrep        pb2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb3    pb2     vrep        pb3    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb4    pb3     vrep        vsg    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrref   drain_b vsg     vss         rppd         w=0.5u   l=1870u  b=0                                           $ sets G, code 8 centred at typical
+xrfa    feed    drain_a vss         rppd         w=0.5u   l=3327u  b=0                                           $ 0.45 uA, drains about 0.13 V above vsg
+xrfb    feed    drain_b vss         rppd         w=0.5u   l=3327u  b=0
+
+* amplifier
+* Each load is a self-cascode. The long bottom pair sets the current and the
+* wide top device keeps the output off the bottom pair's drain, which lifts
+* the output resistance and with it the servo loop gain.
+xotail  tail    ib      vdd    vdd   sg13_lv_pmos w=4u     l=4u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ half the bias current
+xoina   mirror  drain_a tail   tail  sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 32 um2 each, about 0.5 mV offset
+xoinb   servo   drain_b tail   tail  sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xomd1   mirror  mirror  md     vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u   $ top, fifty times the bottom W/L
+xomd2   md      mirror  md2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ bottom, long for matching
+xomd3   md2     mirror  vss    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xomo1   servo   mirror  mo     vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
+xomo2   mo      mirror  mo2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xomo3   mo2     mirror  vss    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcserv  servo   zero                cap_cmim     w=34u l=34u                                                     $ dominant pole, 1.7 pF
+xrzero  zero    vss     vss         rppd         w=0.5u   l=288.5u b=0                                           $ 150 kOhm, zero near 0.6 MHz for gain margin
+xsvoff  servo   pwr_n   vss    vss   sg13_lv_nmos w=0.3u   l=2u    ng=1 ad=0.1p  as=0.1p  pd=1.28u ps=1.28u     $ long, leaks little at ff
+
+* string sources
+xcs1    string_gate servo cs   vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ long, matched to the copy on vb
+xcs2    cs      servo   vss    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsdio   string_gate string_gate vdd vdd sg13_lv_pmos w=4u l=8u     ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ one unit, half the string current
+xstra   tap15   string_gate vdd    vdd   sg13_lv_pmos w=4u     l=8u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ two units, 1 uA at typical
+xstrb   tap15   string_gate vdd    vdd   sg13_lv_pmos w=4u     l=8u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xstrr   replica_top string_gate vdd vdd sg13_lv_pmos w=4u l=8u     ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ one unit
+xsgoff  string_gate pwr vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* copy of the main string current
+xsk1    vb      servo   sk     vss   sg13_lv_nmos w=4u     l=10u   ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ twice xcs, the main string
+xsk2    sk      servo   vss    vss   sg13_lv_nmos w=4u     l=10u   ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* latch guard
+* The servo has a second stable state. If the string source runs out of room,
+* xsk pulls vb and vrep down until the b pair turns off and device a
+* saturates below the current R_ref draws, so the drains compare the wrong
+* way and the servo stays at full drive. xltd copies the VT replica, so sense
+* rises only when vrep falls well below its working value, and xltpull then
+* pulls servo down to vsg and the string current with it. At power-up it
+* keeps the servo low until vrep has risen.
+xltd    sense   vrep    vsg    vss   sg13_lv_nmos w=1u     l=8u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ same as xrep, carries the replica current
+xltp    sense   ib      vdd    vdd   sg13_lv_pmos w=1u     l=4u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ 1/8 of the bias current
+xltpull servo   sense   vsg    vss   sg13_lv_nmos w=0.3u   l=5u    ng=1 ad=0.1p  as=0.1p  pd=1.28u ps=1.28u     $ off at zero VGS, long so the operating point converges
 
 * ==============================================================================
 * Common-gate replica
