@@ -421,3 +421,28 @@ of four times the area and a wider gain stage cut the spread only to 14 mV
 at ss and ff over 20 samples, and the area for 9 mV would bring the
 mirror's pole toward the loop's 320 kHz bandwidth. An offset null before
 ``arm`` is the remaining fix (offset_null).
+
+38. Conductance servo in the tuning
+===================================
+
+The MOS-C pair's conductance per volt of dV halves from -20 to 85 C, while
+the beta multiplier's current rises only 1.5 times, so with the string fed
+from a copy of that current f0 at code 8 fell to 12.1 kHz at ss, 1.08 V and
+85 C, and at 1.08 V the string source also ran out of room (scratch
+operating points of gw_bias, gw_tune and one unit pair, schematic). The
+string current now comes from a servo that holds a replica pair, driven from
+a replica of tap 8, at the conductance of an rppd reference in parallel with
+its b device. Both drains are fed through equal resistors and an amplifier
+brings them together. The VT replica is fed from vdd through a resistor, so
+vb no longer rises with the bias current at 85 C. The loop has a second
+stable state with vb pulled below the replica pair's threshold, where the
+drains compare the wrong way. A current limit that hid it also held the
+servo's drive in triode and left the loop open at ss, 1.08 V and 85 C, so
+it was replaced by a guard that pulls the servo down only while the VT
+replica sits far below its working level. The loop has 32 to 51 dB of DC
+gain, 62 to 75 degrees of phase margin and 11 to 19 dB of gain margin at
+tt, ss, ff and ss at 85 C (scratch AC runs with the loop opened at the
+string sources' gates). Untrimmed f0 at code 8 now spreads more over the
+corners, as 1/(R C) does: 20.5 to 34.6 kHz over the corners and crossings
+of the 25 kHz range, all reached within 2.2% by codes 1 to 12 (trim_25k of
+review/review.toml, schematic, cells of commit 5f905df).

@@ -35,3 +35,16 @@ at 85 C on the ss corner, with the lower overdrive that 1.08 V leaves, is
 not compensated. A string current derived from a replica MOS-C conductance
 (a constant-G loop), instead of a copy of the bias current, would hold G
 over temperature and is the fix to build. Both changes were reverted.
+
+3. Constant-G string current
+----------------------------
+
+A servo now holds a replica MOS-C pair at the tap 8 voltage at the
+conductance of an rppd reference, and the string current follows from it,
+so f0 goes as 1/(R C) and the codes only have to cover the resistor and
+capacitor corners (design note 38). trim_25k and trim_100k of
+review/review.toml, run with ``--samples 0`` on the schematic with the cells
+of commit 5f905df, give at ss, 1.08 V and 85 C the best codes 9 and 9, with
+25.47 and 101.9 kHz, and f0 at code 8 of 24.30 and 97.3 kHz. At the other
+three crossings and the three corners of the specification every best code
+lies between 1 and 13 and within 2.2% of its target.
