@@ -346,6 +346,15 @@ aseq   [rst_d clk_d ready_d det_d range_d] [pwr_d arm_d wake_d] sequencer
 .model sequencer d_cosim simulation="$ROOT/build/cosim/gw_seq_cosim.so"
 aout   [pwr_d arm_d wake_d] [pwr_a arm_a wake_a] toanalog
 .model toanalog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=1n t_fall=1n
+* The bridge puts a breakpoint only where its ramp starts, so the next step
+* could span the whole swing and the gates behind it, and Newton then ran off
+* to NaN and never recovered. A copy of each output, one ramp later, into a
+* second bridge marks the ramp's end as well.
+aendp  pwr_d  pwr_e  ramp_end
+aenda  arm_d  arm_e  ramp_end
+aendw  wake_d wake_e ramp_end
+.model ramp_end d_buffer rise_delay=1n fall_delay=1n
+aend   [pwr_e arm_e wake_e] [pwr_m arm_m wake_m] toanalog
 xbpwr  pwr_i  pwr_a  vdd_dig 0      sg13g2_buf_1
 xbarm  arm_i  arm_a  vdd_dig 0      sg13g2_buf_1
 xbwake wake_i wake_a vdd_dig 0      sg13g2_buf_1
@@ -398,6 +407,12 @@ rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
 """
 
 
+# Longest time step of the whole-channel transients. Newton diverged on 0.5 us
+# steps across a detector edge, and ngspice began every shorter retry from the
+# diverged solution, so all of them failed down to the minimum step.
+MAX_STEP = 0.1e-6
+
+
 def run_to_wake(step, stop, target):
     """Transient that ends three cycles after wake rises."""
     return TRANSIENT_POINT + (
@@ -437,7 +452,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
         body += PWR_FORCE
         control += search_then_transient(tag)
     stop = 5e-6 + cycles / target
-    step = min(0.5e-6, 0.02 / ftone)
+    step = min(MAX_STEP, 0.02 / ftone)
     control += "save v(wake) v(xchip.bp) v(en)\n"
     if harmonic == 1:
         control += run_to_wake(step, stop, target)
@@ -757,7 +772,7 @@ def robustness(tag):
     body = chip_body(params, pins) + "\n" + PWR_FORCE
     cycles = 45
     stop = 5e-6 + cycles / target
-    step = min(0.5e-6, 0.02 / (3 * target))
+    step = min(MAX_STEP, 0.02 / (3 * target))
     control = search_then_transient(tag) + "save v(wake) v(xchip.bp)\n"
     control += run_to_wake(step, stop, target) + (
         "meas tran wake_max max v(wake)\n"
