@@ -78,7 +78,8 @@ foreach r 0 1
       set rail = "$&vv"
       alter @vpwr[dc] = 0
       alter @vpwr[pwl] = [ 0 0 10u 0 20u $rail ]
-      tran 1u 3m 0 1u
+      * steps of at most 0.1 us, as in the channel benches
+      tran 1u 3m 0 0.1u
       meas tran bp_end avg v(bp) from=2.9m to=3m
       meas tran lp_end avg v(lp) from=2.9m to=3m
       let dbp = 1000*abs(bp_end - $bpop)
