@@ -409,8 +409,12 @@ rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
 
 # Longest time step of the whole-channel transients. Newton diverged on 0.5 us
 # steps across a detector edge, and ngspice began every shorter retry from the
-# diverged solution, so all of them failed down to the minimum step.
-MAX_STEP = 0.1e-6
+# diverged solution, so all of them failed down to the minimum step. On the
+# 25 kHz range 0.2 us steps still stopped wake and reject runs at ss, while
+# the 100 kHz range completed with its fiftieth of a period, 0.2 us. The
+# supply ramp of startup stopped at 0.5 us and completed at 0.2 us.
+MAX_STEP = {"25k": 0.1e-6, "100k": 0.2e-6}
+RAMP_STEP = 0.2e-6
 
 
 def run_to_wake(step, stop, target):
@@ -452,7 +456,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
         body += PWR_FORCE
         control += search_then_transient(tag)
     stop = 5e-6 + cycles / target
-    step = min(MAX_STEP, 0.02 / ftone)
+    step = min(MAX_STEP[tag], 0.02 / ftone)
     control += "save v(wake) v(xchip.bp) v(en)\n"
     if harmonic == 1:
         control += run_to_wake(step, stop, target)
@@ -549,7 +553,7 @@ def startup():
     control = (
         "* enable held high while the supply ramps over 1 ms\n"
         "save i(vsense)\n"
-        "tran 0.5u 1.2m 0 0.5u\n"
+        f"tran 0.5u 1.2m 0 {RAMP_STEP * 1e6:g}u\n"
         "meas tran ib_ramp find i(vsense) at=1.2m\n"
         "* normal enable on a settled supply\n"
         "alterparam ramp = 100n\n"
@@ -835,7 +839,7 @@ def robustness(tag):
     body = chip_body(params, pins) + "\n" + PWR_FORCE
     cycles = 45
     stop = 5e-6 + cycles / target
-    step = min(MAX_STEP, 0.02 / (3 * target))
+    step = min(MAX_STEP[tag], 0.02 / (3 * target))
     control = search_then_transient(tag) + "save v(wake) v(xchip.bp)\n"
     control += run_to_wake(step, stop, target) + (
         "meas tran wake_max max v(wake)\n"

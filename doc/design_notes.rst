@@ -446,3 +446,28 @@ string sources' gates). Untrimmed f0 at code 8 now spreads more over the
 corners, as 1/(R C) does: 20.5 to 34.6 kHz over the corners and crossings
 of the 25 kHz range, all reached within 2.2% by codes 1 to 12 (trim_25k of
 review/review.toml, schematic, cells of commit 5f905df).
+
+39. Transient stops as Newton divergence
+========================================
+
+A stop of wake_25k at ss was reproduced in a copy of its run folder and
+read inside the simulator. On the first failed step Newton ran the node
+voltages to tens and then thousands of volts, and every shorter retry began
+from that diverged solution, most of whose entries were then NaN, so all
+retries failed down to the minimum step. No model evaluation reported
+limiting, and the co-simulation's rollback ("XSPICE time is behind vtime")
+only shifts the time points: with a 0.5 us co-simulation delay it was gone
+and runs still stopped. Two steps made Newton diverge. The dac_bridge marks
+only the start of its 1 ns ramp, so the step after a sequencer edge spanned
+the whole swing and the gates behind it; a second bridge fed one ramp later
+now marks each ramp's end. The detector's falling edge came inside 0.35 to
+0.5 us steps. The whole-channel transients now take steps of at most
+0.1 us on the 25 kHz range, where 0.2 us still stopped wake_25k at 1 mV and
+reject_25k at ss, and 0.2 us, a fiftieth of the period, on the 100 kHz
+range. The supply ramp of startup stopped at tt and -20 C with 0.5 us steps
+and completed with 0.2 us. That is a mitigation, not a removal: the review deck
+operating_point stopped at ss and ff as ``pwr`` crossed about 0.5 V in a
+10 us ramp, without the sequencer, and a copy of it with only bias, tuning
+and preamplifier still stops with 0.1 us steps (scratch runs, schematic),
+while the whole deck completes. Any step on which Newton diverges ends a run
+in this simulator, so which run stops still depends on its step sequence.
