@@ -409,11 +409,10 @@ rforce force  xchip.pwr {1 + 1e12*(1 - search_on)}
 
 # Longest time step of the whole-channel transients. Newton diverged on 0.5 us
 # steps across a detector edge, and ngspice began every shorter retry from the
-# diverged solution, so all of them failed down to the minimum step. On the
-# 25 kHz range 0.2 us steps still stopped wake and reject runs at ss, while
-# the 100 kHz range completed with its fiftieth of a period, 0.2 us. The
-# supply ramp of startup stopped at 0.5 us and completed at 0.2 us.
-MAX_STEP = {"25k": 0.1e-6, "100k": 0.2e-6}
+# diverged solution, so all of them failed down to the minimum step. 0.2 us
+# still stopped reject_25k at ss and the 1 mV wake runs at ss on both ranges.
+# The supply ramp of startup stopped at 0.5 us and completed at 0.2 us.
+MAX_STEP = 0.1e-6
 RAMP_STEP = 0.2e-6
 
 
@@ -456,7 +455,7 @@ def transient(name, about, tag, tone_mv, harmonic, cycles, trimmed):
         body += PWR_FORCE
         control += search_then_transient(tag)
     stop = 5e-6 + cycles / target
-    step = min(MAX_STEP[tag], 0.02 / ftone)
+    step = min(MAX_STEP, 0.02 / ftone)
     control += "save v(wake) v(xchip.bp) v(en)\n"
     if harmonic == 1:
         control += run_to_wake(step, stop, target)
@@ -839,7 +838,7 @@ def robustness(tag):
     body = chip_body(params, pins) + "\n" + PWR_FORCE
     cycles = 45
     stop = 5e-6 + cycles / target
-    step = min(MAX_STEP[tag], 0.02 / (3 * target))
+    step = min(MAX_STEP, 0.02 / (3 * target))
     control = search_then_transient(tag) + "save v(wake) v(xchip.bp)\n"
     control += run_to_wake(step, stop, target) + (
         "meas tran wake_max max v(wake)\n"

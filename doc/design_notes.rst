@@ -462,9 +462,9 @@ only the start of its 1 ns ramp, so the step after a sequencer edge spanned
 the whole swing and the gates behind it; a second bridge fed one ramp later
 now marks each ramp's end. The detector's falling edge came inside 0.35 to
 0.5 us steps. The whole-channel transients now take steps of at most
-0.1 us on the 25 kHz range, where 0.2 us still stopped wake_25k at 1 mV and
-reject_25k at ss, and 0.2 us, a fiftieth of the period, on the 100 kHz
-range. The supply ramp of startup stopped at tt and -20 C with 0.5 us steps
+0.1 us, because 0.2 us still stopped reject_25k and the 1 mV wake runs of
+both ranges at ss, and a CI run then takes about 112 core-minutes instead
+of 62. The supply ramp of startup stopped at tt and -20 C with 0.5 us steps
 and completed with 0.2 us. That is a mitigation, not a removal: the review deck
 operating_point stopped at ss and ff as ``pwr`` crossed about 0.5 V in a
 10 us ramp, without the sequencer, and a copy of it with only bias, tuning

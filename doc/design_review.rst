@@ -263,12 +263,16 @@ extracted core, and open cases stand in the pending list.
      - Whole-channel transients stop under other stimuli.
      - ``make robustness`` (13 stimuli, both ranges, tt, ss and ff) is
        written and was not run, and design note 26.
-     - Open. ``make robustness`` with 14 stimuli (a 20 mV burst before
-       ``arm`` added) ran 84 whole-channel runs on the schematic core
-       (commit 8f60ef6, review/results/robustness). 81 completed, and
-       every completed run with at least 2 mV within 3% of f0 woke, in 17.6
-       to 26.7 cycles. The 25 kHz range stopped in cases 5 and 13 at ss
-       and case 10 at ff, so the cause of the stops is still not removed.
+     - Mechanism found, mitigated, open. ``make robustness`` with 14
+       stimuli (a 20 mV burst before ``arm`` added) ran 84 whole-channel
+       runs on the schematic core (commit 8f60ef6, review/results/robustness).
+       81 completed, and every completed run with at least 2 mV within 3%
+       of f0 woke, in 17.6 to 26.7 cycles. A stop is Newton diverging on one
+       step, after which ngspice starts every retry from the diverged
+       solution (design note 39). Marking the end of each bridge ramp and
+       shorter steps let the three stopped robustness cases and the CI
+       stops complete when rerun alone; ``make robustness`` has not been
+       rerun with those decks.
    * - V5
      - medium
      - q_100k_mismatch reached 12.64.
@@ -308,8 +312,10 @@ extracted core, and open cases stand in the pending list.
      - low
      - Preamplifier output offset 18 mV one sigma.
      - lowpass_rest (review).
-     - Open. Four times the mirror area puts a pole near 400 kHz in the
-       preamplifier's loop, so the null is the remaining fix.
+     - Open. The spread is 26 mV one sigma over 30 samples (design note
+       37). Sinks and mirror several times larger gave 14 mV, so the null
+       is the remaining fix. The gain stage at 3.8 um removes the built-in
+       11 mV.
    * - V10
      - high
      - Valley droop of 17 mV a cycle at ff and 85 C.
@@ -330,8 +336,12 @@ extracted core, and open cases stand in the pending list.
    * - V13
      - medium
      - Lowpass peak with the preamplifier's offset.
-     - lowpass_rest on mismatch samples at ss and ff.
-     - Not run.
+     - lowpass_peak (review, ``make lowpass-peak``), 12 samples at ss and
+       ff, vin at vcm and 10 mV either side.
+     - Open. At ff the peak reaches 0.411 V in 2 of 12 samples; at ss 4 of
+       12 runs stopped in the transient operating point. One sample of
+       q_100k_mismatch reads Q 4.93 with its lowpass node 62 mV below vcm
+       (pending row q_100k_mismatch).
    * - V14
      - medium
      - Stops reach the benches once the extracted core changes the steps.
@@ -349,6 +359,8 @@ extracted core, and open cases stand in the pending list.
      - high
      - f0 halves at ss, 1.08 V and 85 C.
      - trim_25k and trim_100k at the crossings (``make crossings``).
-     - Open. The string's headroom is not the cause
-       (the attempts recorded for that crossing). A constant-G string current is
-       the fix to build.
+     - Closed. A servo holds a replica MOS-C pair at the conductance of an
+       rppd reference (design note 38). At ss, 1.08 V and 85 C the best
+       codes are 9 on both ranges, with 25.5 and 102.2 kHz, and every
+       crossing is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
+       review/results/crossings, schematic, commit 1069216).

@@ -31,7 +31,7 @@ The figure shows the signal path and the control of the channel.
 | Block | File | Function |
 |---|---|---|
 | gw_bias | cells/gw_bias.spice | beta-multiplier bias (rppd), start-up, `vcm` = 0.30 V, ready flag |
-| gw_tune | cells/gw_tune.spice | rppd string with 16 taps and tap switch, `vb` from a MOS-C replica, `vcg` |
+| gw_tune | cells/gw_tune.spice | rppd string with 16 taps and tap switch, string current from a conductance servo on a replica MOS-C pair, `vb`, `vcg` |
 | gw_otra | cells/gw_otra.spice | common-gate MDCC input with common-mode loop, gain stage, follower |
 | gw_mosc | cells/gw_mosc.spice | matched MOS-C pairs and their series chains (from cells/gw_mosc.py) |
 | gw_amp | cells/gw_amp.spice | OTRA preamplifier, gain G1/G2 = 2 |
@@ -136,8 +136,10 @@ Longer records run outside CI and write their printouts under
 review/results/: `make review` (the review cases), `make crossings` (each
 block's shortest bench at the crossings of supply, temperature and the
 resistor and capacitor corners) and `make robustness` (whole-channel wake
-under fourteen stimuli beyond the benches' own), and `make operating-point`
-solves the channel's rest from node sets at the rails and from power-up.
+under fourteen stimuli beyond the benches' own). `make operating-point`
+solves the channel's rest from node sets at the rails and from power-up, and
+`make lowpass-peak` prints the rest levels and the lowpass peak on twelve
+mismatch samples at ss and ff. `JOBS=N` caps the cores of each record.
 These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
 layout's latch-up and wide-metal spacing counts.
