@@ -247,8 +247,9 @@ extracted core, and open cases stand in the pending list.
      - Partly closed. The 28 runs of trim_25k and trim_100k at ss had no
        fallback. The wake runs fall back once, at the start of the
        transient with the channel powered down, where a fallback of 100 us
-       suffices because the bias and core carry no current. The schematic core still falls back at ss, for a
-       reason not found (design note 31).
+       suffices because the bias and core carry no current. The schematic
+       core still falls back at ss, for a reason not found (design note
+       31).
    * - V3
      - high
      - No hysteresis at the comparator.
@@ -295,11 +296,12 @@ extracted core, and open cases stand in the pending list.
      - high
      - CI took 204 core-minutes.
      - tools/bench_times.py in CI.
-     - The trim search runs on the channel itself and stops once bracketed,
-       and a wake run ends three cycles after ``wake``. The clean-clone CI
-       run of commit 6fb4823, with the extracted core, took 69.0
-       core-minutes and 10.2 minutes on 8 cores, and its longest run 162 s
-       (reject_100k at ss).
+     - Reopened. The trim search runs on the channel itself and stops once
+       bracketed, and a wake run ends three cycles after ``wake``. The
+       clean-clone CI run of commit 6fb4823 took 69.0 core-minutes, but
+       the 0.1 us step cap against the transient stops brought the CI run of
+       commit 98700e5 to 111.6 core-minutes and 16.0 minutes on 8 cores,
+       with reject_25k at ss the longest run at 377 s (ci_cost).
    * - V8
      - low
      - ``rst_n`` released below the plan's 0.9 V.
@@ -338,8 +340,9 @@ extracted core, and open cases stand in the pending list.
      - Lowpass peak with the preamplifier's offset.
      - lowpass_peak (review, ``make lowpass-peak``), 12 samples at ss and
        ff, vin at vcm and 10 mV either side.
-     - Open. At ff the peak reaches 0.411 V in 2 of 12 samples; at ss 4 of
-       12 runs stopped in the transient operating point. One sample of
+     - Open. At ff the peak reaches 0.470 V, 4 of 12 samples above
+       0.4 V; at ss one of 12 runs stopped in the transient operating
+       point (review printouts, schematic, commit 60f0a1b). One sample of
        q_100k_mismatch reads Q 4.93 with its lowpass node 62 mV below vcm
        (pending row q_100k_mismatch).
    * - V14
@@ -348,8 +351,10 @@ extracted core, and open cases stand in the pending list.
      - The CI runs on the extracted core.
      - Seen: five runs stopped at the power-up edge in a whole run of
        commit 3208ff6 (design note 26). In the CI run of commit 6fb4823
-       bias_startup at ss completed, but wake_25k and reject_25k at ss and
-       one sample of wake_100k_untrimmed stopped. Open (transient_stops).
+       wake_25k and reject_25k at ss and one sample of wake_100k_untrimmed
+       stopped. With ramp ends marked and steps of at most 0.1 us every
+       run of the CI run of commit 98700e5 completed, and 0.2 us steps
+       stopped three runs at ss (design note 39). Open (transient_stops).
    * - V15
      - low
      - The 100 core-minute budget was not shown.
