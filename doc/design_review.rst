@@ -301,7 +301,8 @@ extracted core, and open cases stand in the pending list.
        clean-clone CI run of commit 6fb4823 took 69.0 core-minutes, but
        the 0.1 us step cap against the transient stops brought the CI run of
        commit 98700e5 to 111.6 core-minutes and 16.0 minutes on 8 cores,
-       with reject_25k at ss the longest run at 377 s (ci_cost).
+       and that of commit 88b21ec took 101.1 core-minutes and 14.1 minutes,
+       with reject_25k at ss the longest run at 348 s (ci_cost).
    * - V8
      - low
      - ``rst_n`` released below the plan's 0.9 V.
@@ -353,7 +354,7 @@ extracted core, and open cases stand in the pending list.
        commit 3208ff6 (design note 26). In the CI run of commit 6fb4823
        wake_25k and reject_25k at ss and one sample of wake_100k_untrimmed
        stopped. With ramp ends marked and steps of at most 0.1 us every
-       run of the CI run of commit 98700e5 completed, and 0.2 us steps
+       run of the CI runs of commits 98700e5 and 88b21ec completed, and 0.2 us steps
        stopped three runs at ss (design note 39). Open (transient_stops).
    * - V15
      - low

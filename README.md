@@ -57,65 +57,63 @@ The pins of the IP are listed in the table below.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run
-by .ci/run on a clean clone of commit 6fb4823. gw_core is drawn, and every
+by .ci/run on a clean clone of commit 88b21ec. gw_core is drawn, and every
 row runs on its extracted netlist (capacitance only) with the other blocks
 as schematics. signoff labels the rows "on the schematic" because not every
 block is drawn. The drawn core alone (`signoff run signoff/gw_core.toml`)
 passed DRC and LVS in that run and caught both planted faults. The channel's
-run failed on rows that the pending list did not hold yet: transients that
-stopped with "timestep too small" and one mismatch sample of the 25 kHz
-range that did not wake. They are now listed in signoff/pending with the
-other rows that are missed or not measured. The whole run took 69.0
-core-minutes and 10.2 minutes on 8 cores, and its longest run 162 s
-(reject_100k at ss).
+run ended SIGNOFF OPEN: every row it missed or could not measure is in
+signoff/pending with its reason. Every whole-channel transient of the run
+completed. The run took 101.1 core-minutes, over the budget of 100, and
+14.1 minutes on 8 cores, and its longest run took 348 s (reject_25k at ss).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0, 25 kHz range, best of 16 codes | at least 23750, at most 26250 | 24674 | Hz | ss_1p08V_m20C | 24674 | 25265 | met on the schematic |
-| f0, 100 kHz range, best of 16 codes | at least 95000, at most 105000 | 1.0146e+05 | Hz | tt_1p20V_27C | 99384 | 1.0146e+05 | met on the schematic |
-| Q, 25 kHz range | at least 6, at most 12 | 7.3532 |  | ff_1p32V_85C | 7.3532 | 7.7571 | met on the schematic |
-| Q, 100 kHz range | at least 6, at most 12 | 11.189 |  | ss_1p08V_m20C | 8.8381 | 11.189 | met on the schematic |
-| Q with mismatch, 25 kHz range | at least 6, at most 12 | 7.0385 |  | tt_1p20V_27C sample 12 | 7.0385 | 8.3957 | met on the schematic |
-| Q with mismatch, 100 kHz range | at least 6, at most 12 | 7.1894 |  | tt_1p20V_27C sample 4 | 7.1894 | 10.515 | met on the schematic |
-| Q, 25 kHz range, stretch window | at least 9, at most 11 | 7.3532 |  | ff_1p32V_85C | 7.3532 | 7.7571 | missed on the schematic (stretch) |
-| Q, 100 kHz range, stretch window | at least 9, at most 11 | 11.189 |  | ss_1p08V_m20C | 8.8381 | 11.189 | missed on the schematic (stretch) |
-| wake latency, 2 mV at 25 kHz | at most 40 |  | cycles |  |  |  | not measured |
+| f0, 25 kHz range, best of 16 codes | at least 23750, at most 26250 | 24476 | Hz | tt_1p20V_27C | 24476 | 25380 | met on the schematic |
+| f0, 100 kHz range, best of 16 codes | at least 95000, at most 105000 | 98964 | Hz | ss_1p08V_m20C | 98964 | 99784 | met on the schematic |
+| Q, 25 kHz range | at least 6, at most 12 | 7.3636 |  | ff_1p32V_85C | 7.3636 | 7.8552 | met on the schematic |
+| Q, 100 kHz range | at least 6, at most 12 | 9.6879 |  | ss_1p08V_m20C | 8.4574 | 9.6879 | met on the schematic |
+| Q with mismatch, 25 kHz range | at least 6, at most 12 | 6.9653 |  | tt_1p20V_27C sample 8 | 6.9653 | 8.294 | met on the schematic |
+| Q with mismatch, 100 kHz range | at least 6, at most 12 | 4.9347 |  | tt_1p20V_27C sample 3 | 4.9347 | 9.9303 | missed on the schematic |
+| Q, 25 kHz range, stretch window | at least 9, at most 11 | 7.3636 |  | ff_1p32V_85C | 7.3636 | 7.8552 | missed on the schematic (stretch) |
+| Q, 100 kHz range, stretch window | at least 9, at most 11 | 8.4574 |  | ff_1p32V_85C | 8.4574 | 9.6879 | missed on the schematic (stretch) |
+| wake latency, 2 mV at 25 kHz | at most 40 | 18.087 | cycles | tt_1p20V_27C | 18.038 | 18.087 | met on the schematic |
 | wake latency, 2 mV at 100 kHz | at most 40 | 26.95 | cycles | ss_1p08V_m20C | 23.05 | 26.95 | met on the schematic |
-| whole channel wakes at typical | at most 40 | 18.062 | cycles | tt_1p20V_27C | 18.062 | 18.062 | met on the schematic |
-| wake latency with mismatch, untrimmed, 25 kHz | at most 40 | 45 | cycles | tt_1p20V_27C sample 4 | 17.988 | 45 | missed on the schematic |
-| wake latency with mismatch, untrimmed, 100 kHz | at most 40 |  | cycles |  |  |  | not measured |
-| wake latency, 1 mV at 25 kHz | at most 40 |  | cycles |  |  |  | not measured (stretch) |
-| wake latency, 1 mV at 100 kHz | at most 40 |  | cycles |  |  |  | not measured (stretch) |
-| wakes from 10 mV at 75 kHz, 25 kHz range | at most 0 |  |  |  |  |  | not measured |
+| whole channel wakes at typical | at most 40 | 18.087 | cycles | tt_1p20V_27C | 18.087 | 18.087 | met on the schematic |
+| wake latency with mismatch, untrimmed, 25 kHz | at most 40 | 18.087 | cycles | tt_1p20V_27C sample 3 | 18.012 | 18.087 | met on the schematic |
+| wake latency with mismatch, untrimmed, 100 kHz | at most 40 | 27.15 | cycles | tt_1p20V_27C sample 3 | 22.95 | 27.15 | met on the schematic |
+| wake latency, 1 mV at 25 kHz | at most 40 | 45 | cycles | tt_1p20V_27C tone_mv=1 | 18.063 | 45 | missed on the schematic (stretch) |
+| wake latency, 1 mV at 100 kHz | at most 40 | 45 | cycles | tt_1p20V_27C tone_mv=1 | 33.05 | 45 | missed on the schematic (stretch) |
+| wakes from 10 mV at 75 kHz, 25 kHz range | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | wakes from 10 mV at 300 kHz, 100 kHz range | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | wakes at three times f0 with mismatch, untrimmed, 25 kHz | at most 0 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
 | wakes at three times f0 with mismatch, untrimmed, 100 kHz | at most 0 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| bias current within 1% of final after enable | at most 30 | 4.3788 | us | ss_1p08V_m20C | 3.0973 | 4.3788 | met on the schematic |
-| tuning gate voltage within 1% of final after enable | at most 30 | 5.577 | us | tt_1p20V_27C | 4.2552 | 5.577 | met on the schematic |
+| bias current within 1% of final after enable | at most 30 | 4.3761 | us | ss_1p08V_m20C | 3.1005 | 4.3761 | met on the schematic |
+| tuning gate voltage within 1% of final after enable | at most 30 | 7.1595 | us | ss_1p08V_m20C | 6.3183 | 7.1595 | met on the schematic |
 | bias current after a slow supply ramp over its forced-start value | at least 0.99, at most 1.01 | 1.0004 |  | tt_1p20V_27C temp=-20 | 1 | 1.0004 | met on the schematic |
-| active supply power | at most 130 | 92.356 | uW | tt_1p20V_27C | 92.356 | 92.356 | met on the schematic |
-| power-down supply current at 85 C, clock stopped | at most 500 | 154.84 | nA | ff_1p32V_85C temp=85 | 13.34 | 154.84 | met on the schematic |
-| phase margin, preamplifier loop | at least 45 | 85.044 | deg | ss_1p08V_m20C | 85.044 | 86.185 | met on the schematic |
-| phase margin, bandpass OTRA, 25 kHz range | at least 45 | 51.71 | deg | ff_1p32V_85C | 51.71 | 71.685 | met on the schematic |
-| phase margin, lowpass OTRA, 25 kHz range | at least 45 | 55.611 | deg | ff_1p32V_85C | 55.611 | 74.222 | met on the schematic |
-| phase margin, bandpass OTRA, 100 kHz range | at least 45 | 60.57 | deg | ff_1p32V_85C | 60.57 | 80.516 | met on the schematic |
-| phase margin, lowpass OTRA, 100 kHz range | at least 45 | 61.746 | deg | ff_1p32V_85C | 61.746 | 79.828 | met on the schematic |
+| active supply power | at most 130 | 95.792 | uW | tt_1p20V_27C | 95.792 | 95.792 | met on the schematic |
+| power-down supply current at 85 C, clock stopped | at most 500 | 157.92 | nA | ff_1p32V_85C temp=85 | 14.005 | 157.92 | met on the schematic |
+| phase margin, preamplifier loop | at least 45 | 85.348 | deg | ss_1p08V_m20C | 85.348 | 85.95 | met on the schematic |
+| phase margin, bandpass OTRA, 25 kHz range | at least 45 | 51.341 | deg | ff_1p32V_85C | 51.341 | 71.353 | met on the schematic |
+| phase margin, lowpass OTRA, 25 kHz range | at least 45 | 53.783 | deg | ff_1p32V_85C | 53.783 | 72.485 | met on the schematic |
+| phase margin, bandpass OTRA, 100 kHz range | at least 45 | 60.25 | deg | ff_1p32V_85C | 60.25 | 80.432 | met on the schematic |
+| phase margin, lowpass OTRA, 100 kHz range | at least 45 | 59.941 | deg | ff_1p32V_85C | 59.941 | 78.157 | met on the schematic |
 | model f0 against the transistors, 25 kHz range | at most 3 |  | % |  |  |  | not measured |
 | model f0 against the transistors, 100 kHz range | at most 3 |  | % |  |  |  | not measured |
-| input-referred noise in the 25 kHz passband, from .noise | no limit | 126.9 | uV | tt_1p20V_27C | 102.53 | 165.28 | measured on the schematic (stretch) |
-| input-referred noise in the 100 kHz passband, from .noise | no limit | 217.37 | uV | tt_1p20V_27C | 168.82 | 288.98 | measured on the schematic (stretch) |
+| input-referred noise in the 25 kHz passband, from .noise | no limit | 128.18 | uV | tt_1p20V_27C | 100.81 | 153.51 | measured on the schematic (stretch) |
+| input-referred noise in the 100 kHz passband, from .noise | no limit | 225.38 | uV | tt_1p20V_27C | 175.62 | 275.07 | measured on the schematic (stretch) |
 | self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | sequencer outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
 | routing violations after the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| gain margin, preamplifier loop | at least 10 | 32.623 | dB | ff_1p32V_85C | 32.623 | 37.874 | met on the schematic |
-| gain margin, bandpass OTRA, 25 kHz range | at least 10 | 11.805 | dB | ff_1p32V_85C | 11.805 | 15.713 | met on the schematic |
-| gain margin, lowpass OTRA, 25 kHz range | at least 10 | 12.293 | dB | ff_1p32V_85C | 12.293 | 15.401 | met on the schematic |
-| gain margin, bandpass OTRA, 100 kHz range | at least 10 | 12.835 | dB | ff_1p32V_85C | 12.835 | 15.895 | met on the schematic |
-| gain margin, lowpass OTRA, 100 kHz range | at least 10 | 13.175 | dB | ff_1p32V_85C | 13.175 | 16.051 | met on the schematic |
-| best-code f0, 25 kHz range, ss at 1.08 V and 85 C | at least 23750, at most 26250 | 16643 | Hz | ss_1p08V_m20C temp=85 | 16643 | 16643 | missed on the schematic |
-| best-code f0, 100 kHz range, ss at 1.08 V and 85 C | at least 95000, at most 105000 | 65082 | Hz | ss_1p08V_m20C temp=85 | 65082 | 65082 | missed on the schematic |
+| gain margin, preamplifier loop | at least 10 | 34.768 | dB | ff_1p32V_85C | 34.768 | 39.292 | met on the schematic |
+| gain margin, bandpass OTRA, 25 kHz range | at least 10 | 11.843 | dB | ff_1p32V_85C | 11.843 | 15.747 | met on the schematic |
+| gain margin, lowpass OTRA, 25 kHz range | at least 10 | 12.152 | dB | ff_1p32V_85C | 12.152 | 15.842 | met on the schematic |
+| gain margin, bandpass OTRA, 100 kHz range | at least 10 | 12.861 | dB | ff_1p32V_85C | 12.861 | 15.943 | met on the schematic |
+| gain margin, lowpass OTRA, 100 kHz range | at least 10 | 13.051 | dB | ff_1p32V_85C | 13.051 | 16.035 | met on the schematic |
+| best-code f0, 25 kHz range, ss at 1.08 V and 85 C | at least 23750, at most 26250 | 25413 | Hz | ss_1p08V_m20C temp=85 | 25413 | 25413 | met on the schematic |
+| best-code f0, 100 kHz range, ss at 1.08 V and 85 C | at least 95000, at most 105000 | 1.0034e+05 | Hz | ss_1p08V_m20C temp=85 | 1.0034e+05 | 1.0034e+05 | met on the schematic |
 
 ## 3. Use
 
