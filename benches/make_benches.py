@@ -687,22 +687,30 @@ def branch_current():
                 "input-branch current of the core OTRAs under a tone", body, control)
 
 
-def lowpass_rest():
-    body = CODE_BITS.format(rng=0) + "\n.param vin_offset = 0\n"
-    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE).replace(
-        "vtone  src    fe     dc 0 ac 1", "vtone  src    fe     dc {vin_offset} ac 1")
+def offset_body(params, tone):
+    """Analog chain with vin held vin_offset off vcm, and a tone if asked."""
+    body = CODE_BITS.format(rng=0) + "\n.param vin_offset = 0\n" + params
+    return body + ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE).replace(
+        "vtone  src    fe     dc 0 ac 1", "vtone  src    fe     dc {vin_offset} ac 1" + tone)
+
+
+def rest_levels(offsets, room):
+    """Operating point with vin at each offset, lp, bp and amp against vcm."""
     control = ""
-    for offset in (-0.01, 0.01):
-        label = "minus" if offset < 0 else "plus"
+    for label, offset in offsets:
         control += f"alterparam vin_offset = {offset}\nreset\nop\n"
-        control += (f"let lp_{label}_mv = 1000*(v(lp) - v(vcm))\n"
-                    f"let bp_{label}_mv = 1000*(v(bp) - v(vcm))\n"
-                    f"let amp_{label}_mv = 1000*(v(amp) - v(vcm))\n"
-                    f"let room_{label}_mv = 1000*(v(vb) - max(max(v(lp), v(bp)), v(amp)))\n"
-                    f'echo "lp_rest_{label}_mv = $&lp_{label}_mv"\n'
-                    f'echo "bp_rest_{label}_mv = $&bp_{label}_mv"\n'
-                    f'echo "amp_rest_{label}_mv = $&amp_{label}_mv"\n'
-                    f'echo "vb_above_nodes_{label}_mv = $&room_{label}_mv"\n')
+        for node in ("lp", "bp", "amp"):
+            control += (f"let {node}_{label}_mv = 1000*(v({node}) - v(vcm))\n"
+                        f'echo "{node}_rest_{label}_mv = $&{node}_{label}_mv"\n')
+        if room:
+            control += (f"let room_{label}_mv = 1000*(v(vb) - max(max(v(lp), v(bp)), v(amp)))\n"
+                        f'echo "vb_above_nodes_{label}_mv = $&room_{label}_mv"\n')
+    return control
+
+
+def lowpass_rest():
+    body = offset_body("", "")
+    control = rest_levels((("minus", -0.01), ("plus", 0.01)), room=True)
     review_deck("lowpass_rest", "rest levels with vin off vcm",
                 "rest levels of the channel with the input 10 mV off vcm", body, control)
 
@@ -715,10 +723,8 @@ PEAK_WINDOW = 3
 
 
 def lowpass_peak():
-    body = CODE_BITS.format(rng=0) + "\n.param vin_offset = 0\n.param tone_mv = 2\n.param ftone = 25k\n"
-    body += ANALOG.format(code_pins=CODE_PINS, amp=AMP, core=CORE).replace(
-        "vtone  src    fe     dc 0 ac 1",
-        "vtone  src    fe     dc {vin_offset} ac 1 sin({vin_offset} {tone_mv*1m} {ftone})")
+    body = offset_body(".param tone_mv = 2\n.param ftone = 25k\n",
+                       " sin({vin_offset} {tone_mv*1m} {ftone})")
     offsets = (("minus", -0.01), ("zero", 0), ("plus", 0.01))
 
     # Vectors made before the first analysis sit in the constant plot, where
@@ -731,11 +737,7 @@ def lowpass_peak():
         control += f"let {name} = 0\n"
     control += "let lp_high_v = 0\nlet lp_low_v = 1e3\nlet room_mv = 1e3\n\n"
     control += "* rest levels at code 8, the tone source at rest\n"
-    for label, offset in offsets:
-        control += f"alterparam vin_offset = {offset}\nreset\nop\n"
-        for node in ("amp", "bp", "lp"):
-            control += (f"let {node}_{label}_mv = 1000*(v({node}) - v(vcm))\n"
-                        f'echo "{node}_rest_{label}_mv = $&{node}_{label}_mv"\n')
+    control += rest_levels(offsets, room=False)
     for tag, (rng, target) in RANGES.items():
         control += (f"\n* {tag} range: best code, then the tone at its f0\n"
                     f"alterparam vin_offset = 0\nalterparam rng = {rng}\n")

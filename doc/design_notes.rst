@@ -469,5 +469,6 @@ and completed with 0.2 us. That is a mitigation, not a removal: the review deck
 operating_point stopped at ss and ff as ``pwr`` crossed about 0.5 V in a
 10 us ramp, without the sequencer, and a copy of it with only bias, tuning
 and preamplifier still stops with 0.1 us steps (scratch runs, schematic),
-while the whole deck completes. Any step on which Newton diverges ends a run
+and with those steps the whole deck completes at ss and stops at ff, 16.4 us
+into its power-up (review printouts of commit 60f0a1b). Any step on which Newton diverges ends a run
 in this simulator, so which run stops still depends on its step sequence.
