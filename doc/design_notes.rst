@@ -463,12 +463,13 @@ the whole swing and the gates behind it; a second bridge fed one ramp later
 now marks each ramp's end. The detector's falling edge came inside 0.35 to
 0.5 us steps. The whole-channel transients now take steps of at most
 0.1 us, because 0.2 us still stopped reject_25k and the 1 mV wake runs of
-both ranges at ss, and a CI run then takes about 112 core-minutes instead
+both ranges at ss, and a CI run then takes 102 to 112 core-minutes instead
 of 62. The supply ramp of startup stopped at tt and -20 C with 0.5 us steps
 and completed with 0.2 us. That is a mitigation, not a removal: the review deck
 operating_point stopped at ss and ff as ``pwr`` crossed about 0.5 V in a
 10 us ramp, without the sequencer, and a copy of it with only bias, tuning
 and preamplifier still stops with 0.1 us steps (scratch runs, schematic),
 and with those steps the whole deck completes at ss and stops at ff, 16.4 us
-into its power-up (review printouts of commit 60f0a1b). Any step on which Newton diverges ends a run
-in this simulator, so which run stops still depends on its step sequence.
+into its power-up (review printouts of commit 60f0a1b). Any step on which
+Newton diverges ends a run in this simulator, so which run stops still
+depends on its step sequence.
