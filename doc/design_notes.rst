@@ -420,7 +420,10 @@ stage went from 2 to 3.8 um, which brings that near zero at tt and to
 of four times the area and a wider gain stage cut the spread only to 14 mV
 at ss and ff over 20 samples, and the area for 9 mV would bring the
 mirror's pole toward the loop's 320 kHz bandwidth. An offset null before
-``arm`` is the remaining fix (offset_null).
+``arm`` is the remaining fix (offset_null). The offset also reaches Q: in
+sample 3 of trim_100k at tt the preamplifier rests 36 mV low and lp 62 mV
+low, and Q reads 4.93 (CI run of commit 98700e5, extracted core). With vin
+18 mV above vcm the same deck gives 8.32, and 18 mV below 3.06.
 
 38. Conductance servo in the tuning
 ===================================
