@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim generated test typical signoff review crossings robustness operating-point lowpass-peak clean
+.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak clean
 
 all: cosim
 
@@ -30,6 +30,23 @@ $(COSIM_DIR)/gw_seq_cosim.so: $(RTL)
 	test -f $@
 
 # ==============================================================================
+# Synthesised sequencer
+# ==============================================================================
+# seq-netlist maps the RTL to the kit's cells with Yosys alone and writes the
+# SPICE subcircuit that the power-down bench puts on vdd_dig. flow takes the
+# RTL through the stock OpenROAD flow, as the bench flow of the sign-off does.
+
+SEQ_NETLIST := build/seq/gw_seq.spice
+
+seq-netlist: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): rtl/gw_seq.sv tools/seq_netlist.py
+	$(PYTHON) tools/seq_netlist.py build/seq
+
+flow:
+	$(PYTHON) flow/flow.py
+
+# ==============================================================================
 # Generated netlists and decks
 # ==============================================================================
 # The committed copies must equal what the generators write.
@@ -43,11 +60,11 @@ generated:
 # Sign-off
 # ==============================================================================
 
-signoff: cosim layout
+signoff: cosim seq-netlist layout
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-test: generated cosim layout
+test: generated cosim seq-netlist layout
 	$(PYTHON) -m unittest discover -s tests -v
 	$(PYTHON) tools/layout_rules.py build/gds/gw_core.gds
 	@status=0; signoff run $(CORE_CONFIG) || status=$$?; \

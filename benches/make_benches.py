@@ -592,12 +592,22 @@ def power():
 
 
 def powerdown():
+    # The synthesised sequencer itself loads vdd_dig, so its leakage is that
+    # of the real cells. With the clock stopped and rst_n low it has no event
+    # to co-simulate, so it stands in for the co-simulated model as well.
     params = CODE_BITS.format(rng=0)
     params += ".param tone_mv = 0\n.param ftone   = 25k\n.param ten     = 1\n"
-    body = chip_body(params, clock=STOPPED_CLOCK)
-    body += "\n* twenty kit flip-flops stand for the gated sequencer on vdd_dig\n"
-    for k in range(1, 21):
-        body += f"xff{k:<3} q{k:<3} qn{k:<3} 0 0 rst_n vdd_dig 0 sg13g2_dfrbp_1\n"
+    body = STDCELLS + ".include cells/gatwake.spice\n"
+    body += ".include $ROOT/build/seq/gw_seq.spice\n\n" + params + "\n"
+    body += PINS.format(code_pins=CODE_PINS) + "\n" + CHIP + "\n"
+    body += """\
+* ==============================================================================
+* Sequencer, synthesised to kit cells on the gated rail
+* ==============================================================================
+* clock stopped
+vclk   clk    0      0
+xseq   clk rst_n ready det range pwr_i arm_i wake_i vdd_dig 0          gw_seq
+"""
     control = (
         "save i(vdd)\n"
         "tran 1u 400u 0 1u\n"

@@ -45,6 +45,16 @@ class BenchTimes(unittest.TestCase):
         self.assertEqual(times["a"][2:], (50, "first"))
         self.assertEqual(times["b"][2:], (50, "second"))
 
+    def test_command_bench(self):
+        run = self.folder / "flow" / "tt"
+        run.mkdir(parents=True)
+        command, log = run / "command.log.cmd", run / "command.log"
+        command.write_text("python3 flow/flow.py\n")
+        log.write_text("route_violations = 0\n")
+        os.utime(command, (100, 100))
+        os.utime(log, (175, 175))
+        self.assertEqual(bench_times.bench_times(self.folder)["flow"], (1, 75, 75, "tt"))
+
     def test_missing_log_fails(self):
         run = self.folder / "wake" / "tt"
         run.mkdir(parents=True)

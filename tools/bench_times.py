@@ -3,24 +3,30 @@
 # ------------------------------------------------------------------------------
 """Prints the wall time of every bench run under build/signoff/NAME/spec.
 
-A run's time is taken from its folder: the deck run.sp is written as the run
-starts and run.log is last written as it ends. Every run is one ngspice
-process on one thread, so the sum of the runs' times is the run's cost in
-core-minutes.
+A run's time is taken from its folder. A deck's run.sp is written as the run
+starts and its run.log is last written as it ends; a command bench's
+command.log.cmd and command.log play the same parts. Every run is one ngspice
+process or one flow on one thread, so the sum of the runs' times is the run's
+cost in core-minutes.
 """
 
 import sys
 from pathlib import Path
 
 
+RUN_FILES = [("run.sp", "run.log"), ("command.log.cmd", "command.log")]
+
+
 def run_seconds(run_folder):
-    deck = run_folder / "run.sp"
-    log = run_folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise FileNotFoundError(f"{run_folder} has no run.sp or run.log")
-    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    for start_name, end_name in RUN_FILES:
+        start, end = run_folder / start_name, run_folder / end_name
+        if start.is_file() and end.is_file():
+            break
+    else:
+        raise FileNotFoundError(f"{run_folder} has no run.sp and run.log, nor a command log")
+    seconds = end.stat().st_mtime - start.stat().st_mtime
     if seconds < 0:
-        raise ValueError(f"{run_folder}: run.log is older than run.sp")
+        raise ValueError(f"{run_folder}: {end_name} is older than {start_name}")
     return seconds
 
 

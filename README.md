@@ -120,7 +120,8 @@ completed. The run took 101.1 core-minutes, over the budget of 100, and
 Two commands cover normal use. The first runs the whole channel at typical
 with a 2 mV tone at 25 kHz and prints the wake latency. The second is the
 test that CI runs: it checks that the generated decks are current, builds the
-sequencer library and the core's layout, runs the unit tests and the layout
+sequencer library, the synthesised sequencer's netlist and the core's layout,
+runs the unit tests and the layout
 rule counts, signs off the drawn core with its two planted faults and then
 the whole channel, and prints
 each bench's wall time, the total core-minutes and the open items.
@@ -142,9 +143,16 @@ These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
 layout's latch-up and wide-metal spacing counts.
 
+`make seq-netlist` synthesises the sequencer with Yosys to the kit's
+standard cells and writes build/seq/gw_seq.spice, which the power-down bench
+puts on `vdd_dig` in place of the co-simulated model. `make flow` takes the
+sequencer through the stock OpenROAD flow in build/flow/ and prints its
+routing violations and its worst setup and hold slack over the slow and fast
+Liberty corners, as the sign-off's bench `flow` does.
+
 The views that exist are the schematics of every block, the drawn and
-extracted gw_core, and the RTL of the sequencer. No other block is drawn, and
-the sequencer has not been synthesised.
+extracted gw_core, the RTL of the sequencer, its netlist from synthesis and
+its layout from the stock flow. No other block is drawn.
 
 ## 4. Tools
 
@@ -155,6 +163,8 @@ The project needs these tools on the machine.
 | signoff | the project's sign-off; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) |
+| Yosys with read_slang | synthesis of the sequencer |
+| OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's place and route on ihp-sg13g2 |
 | Python 3 with the klayout module | generators of the decks and the MOS-C chains, the layout script, tools and tests |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
