@@ -92,6 +92,61 @@ def bank_sizes(cell_file):
     return bank
 
 
+def wiring(netlist):
+    """Wire capacitors of an extracted gw_core, (node, node, farad); none
+    for a schematic core."""
+    capacitors = []
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "gw_core"
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and fields[0][0] in "Cc" and len(fields) >= 4:
+            try:
+                capacitors.append((fields[1], fields[2], float(fields[3])))
+            except ValueError:
+                raise SimulationError(f"unread capacitor in the extracted core: {line}")
+    return capacitors
+
+
+# Core nets as seen from each integrator stage: its output o, inputs i and
+# n, the drain d of the pair that feeds it; supplies and held levels are AC
+# ground, and the switched bank joins n on the 25 kHz range only. The
+# stage's own OTRA's inner nets (xo1_z in the extraction) reach the same
+# nets inside the stage's schematic OTRA.
+STAGE_NETS = {
+    "bp4": {"bp": "o", "n1": "n", "p1": "i", "lp": "d", "xnet_s1": "n"},
+    "lp2": {"lp": "o", "n2": "n", "p2": "i", "bp": "d", "xnet_s2": "n"},
+}
+STAGE_OTRA = {"bp4": "xo1_", "lp2": "xo2_"}
+GROUNDS = {"vss", "vdd", "vsg", "va", "vb", "vcg", "in", "pwr", "range", "ib_bp", "ib_lp"}
+
+
+def stage_wiring(capacitors, stage, name, range_tag):
+    """Wire capacitors of the extracted core that touch a stage's nets, on
+    that stage's nodes."""
+    nets = dict(STAGE_NETS[stage])
+    if range_tag != "25k":
+        nets.pop(f"xnet_s{1 if stage == 'bp4' else 2}")
+    lines = []
+    for index, (first, second, farad) in enumerate(capacitors):
+        ends = []
+        for net in (first, second):
+            if net in nets:
+                ends.append(nets[net] if nets[net] == "d" else f"{nets[net]}{name}")
+            elif net.startswith(STAGE_OTRA[stage]):
+                ends.append(f"xo{name}.{net[len(STAGE_OTRA[stage]):]}")
+            elif net in GROUNDS:
+                ends.append("0")
+        if len(ends) == 2 and ends != ["0", "0"] and ends[0] != ends[1]:
+            lines.append(f"cw{name}_{index} {ends[0]} {ends[1]} {farad:g}")
+    return lines
+
+
 # ==============================================================================
 # Decks
 # ==============================================================================
@@ -157,7 +212,7 @@ def pairs_deck(pairs):
     return "\n".join(lines) + "\n\n" + "\n".join(control) + "\n"
 
 
-def integrator_deck(bank, pairs, code, frequencies):
+def integrator_deck(bank, pairs, code, frequencies, capacitors=()):
     """Each core OTRA of each range with its capacitor bank from out to inn
     and every pair that the core puts on its inputs and output. The pair
     that feeds the integrator in the core (G4 into the bandpass OTRA, G2
@@ -165,7 +220,8 @@ def integrator_deck(bank, pairs, code, frequencies):
     held at vsg, so 1/H = (s C + Gloss)/G gives C/G with the core's input
     loading included. 1 MOhm and 1 kH beside each bank hold the output near
     vsg at DC (G3 alone left the bandpass output 0.35 V high), and their
-    admittance at the test frequency is taken out afterwards."""
+    admittance at the test frequency is taken out afterwards. With an
+    extracted core, its wire capacitors between the stage's nets come too."""
     lines = [f".include {ROOT / 'cells/gw_mosc.spice'}\n", CODE_BITS.replace("code = 8", f"code = {code}"),
              BIAS_AND_TUNING,
              "* ==============================================================================",
@@ -180,14 +236,15 @@ def integrator_deck(bank, pairs, code, frequencies):
               "lp2": ("ib_lp", (("g2", "d", "i", "n"), ("g4", "o", "vg", "vg")))}
     for tag in frequencies:
         units = bank["f"] + bank["s"] if tag == "25k" else bank["f"]
-        for stage, (bias, wiring) in stages.items():
+        for stage, (bias, connections) in stages.items():
             name = f"{stage}_{tag}"
             lines.append(f"xo{name} vdd 0 i{name} n{name} o{name} {bias} vsg vcg pwr gw_otra")
             lines.append(f"rf{name} o{name} f{name} {DC_PATH_OHM:g}")
             lines.append(f"lf{name} f{name} n{name} {DC_PATH_HENRY:g}")
             for index, (width, length) in enumerate(units):
                 lines.append(f"xc{name}_{index} o{name} n{name} cap_cmim w={width} l={length}")
-            for pair, drain, plus, minus in wiring:
+            lines += stage_wiring(capacitors, stage, name, tag)
+            for pair, drain, plus, minus in connections:
                 nodes = [node if node in ("vg", "d") else f"{node}{name}" for node in (drain, plus, minus)]
                 for index, (chain, width, length) in enumerate(pairs[pair]):
                     lines.append(f"x{name}{pair}_{index} {' '.join(nodes)} va vb 0 {chain} "
@@ -286,8 +343,8 @@ def integrators(folder, header, netlist, code, range_tag, target, figures):
     bank = bank_sizes(ROOT / "cells/gw_core.spice")
     pairs = pair_sizes(ROOT / "cells/gw_core.spice")
     frequencies = {range_tag: target}
-    log = run_deck(folder, f"integrator_{range_tag}_{code}",
-                   integrator_deck(bank, pairs, code, frequencies), header, netlist)
+    deck = integrator_deck(bank, pairs, code, frequencies, wiring(netlist))
+    log = run_deck(folder, f"integrator_{range_tag}_{code}", deck, header, netlist)
     ratios = read_figures(log, [f"{figure}_{range_tag}" for figure in ("y4_im", "y2_im")])
     log = run_deck(folder, f"core_{range_tag}_{code}", core_deck(code, range_tag, target), header, netlist)
     core = read_figures(log, [f"core_{figure}_{range_tag}" for figure in ("gain", "q", "f0")])

@@ -6,6 +6,8 @@ over the codes, then the transistor chain's own trim search.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 
+import dataclasses
+import json
 import os
 import sys
 from pathlib import Path
@@ -32,8 +34,10 @@ def parameters(figures, stages, corner, source):
 
 def origin(netlist):
     """Whether the core in the netlist is its extraction or its schematic."""
-    text = Path(netlist).read_text()
-    return "extracted" if "extracted" in text.lower() else "schematic"
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("* gw_core, extracted"):
+            return "extracted"
+    return "schematic"
 
 
 def main():
@@ -58,6 +62,8 @@ def main():
         return 1
 
     core = origin(netlist)
+    params.source = f"model, from blocks with the {core} core"
+    (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
     print(f"model figures from block simulations at {corner}; transistor chain with the {core} core")
     for tag in model.TARGETS:
         print(f"c_bp_{tag}_pf = {params.c_bp[tag] * 1e12:.4f}")
