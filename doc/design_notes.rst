@@ -476,3 +476,31 @@ and with those steps the whole deck completes at ss and stops at ff, 16.4 us
 into its power-up (review printouts of commit 60f0a1b). Any step on which
 Newton diverges ends a run in this simulator, so which run stops still
 depends on its step sequence.
+
+40. Integrating capacitance of the channel model
+================================================
+
+The model's first integrator stage drove a test current into one OTRA with
+its capacitor bank and nothing else, and gave C + Cp of 4.82 pF on the
+100 kHz range. Its f0 then stood 4 to 7% above the transistor chain's on
+that range and within 1.5% on the 25 kHz range (model, tt_1p20V_27C,
+schematic and extracted core, scratch runs). The core alone, driven at its
+input, put the lowpass integrator's C + Cp within 0.7% of the stage's
+figure, and the bandpass integrator's 6.5% above it. The bandpass OTRA's
+inputs carry the input pair and G4 (about 44 uS a side against the common
+gate's 83 uS), so the capacitor's current and the pairs' currents divide
+between the input devices and the pairs unequally. Each integrator stage
+now carries every pair that the core puts on its inputs and output, and
+the pair that feeds it in the core is driven from the test source, so
+1/H = (s C + G)/G4 gives C/G4 with that loading. A second failure came
+with it: with only G3 for DC feedback, the bandpass stage's output rested
+at 0.65 V, so 1 MOhm and 1 kH now hold each stage's output near vsg at DC,
+and their admittance is taken out of the result. The drawn core adds wire
+capacitance between the integrators' nets, and the OTRAs' inner nets,
+which moved f0 of the 100 kHz range 1.2% (the extracted core with and
+without its wire capacitors, scratch AC runs at tt). The stage decks take
+those capacitors from the extracted netlist onto the matching nets.
+The model's f0 then lies within 0.7 to 2.9% of the chain's at the three
+corners (model bench, extracted core, commit of this note). Q and the
+centre gain are read from the core's own AC run, because the stage's real
+part put Q of the 100 kHz range 20% low.
