@@ -501,6 +501,6 @@ which moved f0 of the 100 kHz range 1.2% (the extracted core with and
 without its wire capacitors, scratch AC runs at tt). The stage decks take
 those capacitors from the extracted netlist onto the matching nets.
 The model's f0 then lies within 0.7 to 2.9% of the chain's at the three
-corners (model bench, extracted core, commit of this note). Q and the
+corners (model bench, extracted core, model code of commit c025019). Q and the
 centre gain are read from the core's own AC run, because the stage's real
 part put Q of the 100 kHz range 20% low.
