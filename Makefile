@@ -163,5 +163,11 @@ LOWPASS_PEAK_RUNS := lowpass_peak:ss_1p08V_m20C lowpass_peak:ff_1p32V_85C
 lowpass-peak:
 	$(call records,review/results,$(LOWPASS_PEAK_RUNS),,12)
 
+# Bandpass response and f0 over the codes at three corners, for the datasheet
+.PHONY: response-plots
+
+response-plots: cosim layout
+	$(PYTHON) tools/response_plots.py
+
 clean:
 	rm -rf build
