@@ -19,6 +19,7 @@ module gw_seq (
     // =========================================================================
 
     localparam int unsigned SETTLE_CLOCKS = 40;
+    localparam int unsigned REARM_CLOCKS  = 32;
     localparam int unsigned WAKE_PERIODS  = 16;
 
     localparam logic [5:0] LOW_25K   = 6'd30;
@@ -101,9 +102,14 @@ module gw_seq (
 
     logic in_window;
     logic window_closed;
+    logic det_stuck;
 
     assign in_window     = (period >= window_low) && (period <= window_high);
     assign window_closed = period > window_high;
+
+    // det sampled high on more consecutive clocks than the longest accepted
+    // period. period counts from the last rise, or from arm if none came.
+    assign det_stuck     = det_sync[1] && det_last && (period >= window_high);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -127,6 +133,16 @@ module gw_seq (
             end else begin
                 settle <= settle + 6'd1;
             end
+        end else if (det_stuck) begin
+            // Something moved bp after the valley was acquired. arm is dropped
+            // for REARM_CLOCKS, so the detector's tracking pull-up can lift the
+            // hold node by 0.15 V at half its nominal 10 mV/us, and its rise
+            // opens a new acquisition window.
+            settle  <= 6'(SETTLE_CLOCKS - REARM_CLOCKS);
+            period  <= '0;
+            count   <= '0;
+            started <= 1'b0;
+            arm     <= 1'b0;
         end else begin
             if (det_rise) begin
                 period  <= 6'd1;
