@@ -60,6 +60,42 @@ typical: cosim layout
 	signoff sim $(CONFIG) wake_25k --corner $(TYPICAL)
 
 # ==============================================================================
+# Sequencer testbenches (Icarus)
+# ==============================================================================
+# Each bench compiles the RTL again, so a patched copy is never judged by an
+# older build. A bench whose figure line is missing fails, as does a failed
+# compile or run.
+
+LOGIC_DIR := build/logic
+
+.PHONY: logic logic-bench logic-reset
+
+# $(call logic_build,TESTBENCH)
+define logic_build
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -Wall -o $(LOGIC_DIR)/$(1).vvp tests/logic/$(1).sv rtl/gw_seq.sv
+endef
+
+# $(call logic_run,TESTBENCH,FIGURE)
+define logic_run
+	@mkdir -p $(LOGIC_DIR)
+	@iverilog -g2012 -Wall -o $(LOGIC_DIR)/$(1).vvp tests/logic/$(1).sv rtl/gw_seq.sv
+	@vvp -n $(LOGIC_DIR)/$(1).vvp > $(LOGIC_DIR)/$(1).log; status=$$?; \
+	  cat $(LOGIC_DIR)/$(1).log; \
+	  test $$status -eq 0 && grep -q '^$(2) = [0-9][0-9]*$$' $(LOGIC_DIR)/$(1).log
+endef
+
+logic:
+	$(call logic_build,gw_seq_tb)
+	$(call logic_build,gw_seq_reset_tb)
+
+logic-bench:
+	$(call logic_run,gw_seq_tb,failures)
+
+logic-reset:
+	$(call logic_run,gw_seq_reset_tb,unknown_outputs)
+
+# ==============================================================================
 # Layout rules of the drawn core
 # ==============================================================================
 # layout draws the core's GDS and its picture from the kit's PCells. rules

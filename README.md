@@ -140,7 +140,9 @@ solves the channel's rest from node sets at the rails and from power-up, and
 mismatch samples at ss and ff. `JOBS=N` caps the cores of each record.
 These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
-layout's latch-up and wide-metal spacing counts.
+layout's latch-up and wide-metal spacing counts. `make logic-bench` runs
+the sequencer's self-checking testbench in Icarus and prints its failed
+checks, and `make logic-reset` prints the outputs left unknown after reset.
 
 The views that exist are the schematics of every block, the drawn and
 extracted gw_core, and the RTL of the sequencer. No other block is drawn, and
@@ -155,6 +157,7 @@ The project needs these tools on the machine.
 | signoff | the project's sign-off; only a run that ends in SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) |
+| Icarus Verilog | the sequencer's testbench and reset test |
 | Python 3 with the klayout module | generators of the decks and the MOS-C chains, the layout script, tools and tests |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
