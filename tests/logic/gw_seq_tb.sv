@@ -332,6 +332,8 @@ module gw_seq_tb;
         clear_sequence;
         for (int i = 0; i < WAKE_PERIODS + 4; i++) begin
             offset = $random(seed) % (jitter_ns + 1);
+            // A rise on a clock edge would race the synchroniser.
+            if ((offset + CLOCK_NS * 10) % CLOCK_NS == CLOCK_NS / 2) offset++;
             add_pulse(period * CLOCK_NS + offset - last_offset, (period / 2) * CLOCK_NS);
             last_offset = offset;
         end
