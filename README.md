@@ -141,7 +141,9 @@ solves the channel's rest from node sets at the rails and from power-up, and
 mismatch samples at ss and ff. `JOBS=N` caps the cores of each record.
 These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
-layout's latch-up and wide-metal spacing counts.
+layout's latch-up and wide-metal spacing counts. `make logic-bench` runs
+the sequencer's self-checking testbench in Icarus and prints its failed
+checks, and `make logic-reset` prints the outputs left unknown after reset.
 
 `make seq-netlist` synthesises the sequencer with Yosys to the kit's
 standard cells and writes build/seq/gw_seq.spice, which the power-down bench
@@ -165,6 +167,7 @@ The project needs these tools on the machine.
 | Verilator | the co-simulated sequencer (`ngspice vlnggen`) |
 | Yosys with read_slang | synthesis of the sequencer |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's place and route on ihp-sg13g2 |
+| Icarus Verilog | the sequencer's testbench and reset test |
 | Python 3 with the klayout module | generators of the decks and the MOS-C chains, the layout script, tools and tests |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
