@@ -163,5 +163,27 @@ LOWPASS_PEAK_RUNS := lowpass_peak:ss_1p08V_m20C lowpass_peak:ff_1p32V_85C
 lowpass-peak:
 	$(call records,review/results,$(LOWPASS_PEAK_RUNS),,12)
 
+# ==============================================================================
+# Channel model sweeps, outside CI
+# ==============================================================================
+# Every sweep first runs the model, detect_block and noise benches at tt, ss
+# and ff into build/sweeps/, then writes its printout under
+# review/results/model/ and its picture under doc/. sweeps runs the block
+# benches once for all three.
+
+.PHONY: sweeps sweep-wake sweep-false-wake sweep-reject
+
+sweeps: layout
+	$(PYTHON) model/sweeps.py all
+
+sweep-wake: layout
+	$(PYTHON) model/sweeps.py wake
+
+sweep-false-wake: layout
+	$(PYTHON) model/sweeps.py false-wake
+
+sweep-reject: layout
+	$(PYTHON) model/sweeps.py reject
+
 clean:
 	rm -rf build
