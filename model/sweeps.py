@@ -46,7 +46,8 @@ WAKE_AMPLITUDES_MV = np.round(np.arange(0.5, 5.0001, 0.25), 3)
 WAKE_TRIALS = 2000
 WAKE_CYCLES = 40
 FALSE_WAKE_CYCLES = {"25k": 1000, "100k": 4000}
-FALSE_WAKE_TRIALS = {1.0: 36000, 1.5: 2000, 2.0: 2000, 3.0: 2000, 4.0: 2000}
+FALSE_WAKE_TRIALS = {1.0: 24000, 1.5: 2000, 2.0: 2000, 3.0: 2000, 4.0: 2000}
+WORST_RATIO_TRIALS = 12000
 POISSON_95 = -math.log(0.05)
 REJECT_RATIOS = np.geomspace(0.3, 3.0, 37)
 REJECT_AMPLITUDES_MV = np.geomspace(0.3, 100.0, 61)
@@ -331,8 +332,11 @@ def wilson(successes, trials, z=1.96):
 # ==============================================================================
 
 def header(command, record, corners, figures):
+    sweep = {"commit": git("rev-parse", "HEAD"),
+             "changed": bool(git("status", "--porcelain", "--untracked-files=no"))}
     lines = [command,
              "",
+             f"Sweep code of {describe_record(sweep)}.",
              "Figures from the channel model (model/gatwake_model.py, simulate), not from",
              "a transistor-level simulation. Model parameters, trip, release, droop and",
              f"noise come from the block runs of {describe_record(record)}:"]
@@ -353,7 +357,7 @@ def corner_table(figures):
              "model's centre gain at the best code):",
              "",
              f"{'range':<6} {'corner':<15} {'code':>4} {'f0 Hz':>8} {'Q':>6} {'gain':>6} "
-             f"{'trip mVpp':>9} {'droop mV':>8} {'noise uV':>8} {'trip mV':>7}"]
+             f"{'trip mVpp':>9} {'droop mV':>8} {'noise uV':>8} {'trip mV':>7} {'trip/noise':>10}"]
     thresholds = {tag: {} for tag in RANGES}
     for tag in RANGES:
         for corner in CORNERS:
@@ -367,16 +371,20 @@ def corner_table(figures):
                          f"{model.quality_factor(params, tag):>6.2f} "
                          f"{model.centre_gain(params, tag):>6.2f} {params.trip_vpp * 1e3:>9.2f} "
                          f"{droop * 1e3:>8.3f} {params.noise_vrms[tag] * 1e6:>8.1f} "
-                         f"{trip * 1e3:>7.3f}")
+                         f"{trip * 1e3:>7.3f} {trip / params.noise_vrms[tag]:>10.2f}")
     picks = {tag: threshold_corners(thresholds[tag]) for tag in RANGES}
+    ratios = {tag: {corner: thresholds[tag][corner] / figures[corner]["noise"][tag] for corner in CORNERS}
+              for tag in RANGES}
+    worst = {tag: threshold_corners(ratios[tag])[1] for tag in RANGES}
     lines.append("")
     for tag in RANGES:
         highest, lowest = picks[tag]
         lines.append(f"{tag} range: highest threshold at {highest} "
                      f"({thresholds[tag][highest] * 1e3:.3f} mV), lowest at {lowest} "
-                     f"({thresholds[tag][lowest] * 1e3:.3f} mV)")
+                     f"({thresholds[tag][lowest] * 1e3:.3f} mV), lowest threshold over noise at "
+                     f"{worst[tag]} ({ratios[tag][worst[tag]]:.2f})")
     lines.append("")
-    return lines, picks, thresholds
+    return lines, picks, thresholds, worst
 
 
 def filter_check(params, tag, code, oversample=4):
@@ -421,7 +429,7 @@ def save_figure(plt, figure, name):
 # ==============================================================================
 
 def sweep_wake(record, figures, command):
-    table, picks, thresholds = corner_table(figures)
+    table, picks, thresholds, _ = corner_table(figures)
     lines = header(command, record, CORNERS, figures) + table
     lines += ["Wake within 40 cycles of enable against the tone's amplitude at the source,",
               f"tone at the range's nominal frequency, {WAKE_TRIALS} trials a point with random",
@@ -509,12 +517,14 @@ def analytic_rates(params, tag, code, noise_vrms):
 
 
 def sweep_false_wake(record, figures, command):
-    table, picks, thresholds = corner_table(figures)
+    table, picks, thresholds, worst = corner_table(figures)
     lines = header(command, record, CORNERS, figures) + table
     lines += ["False wakes with noise alone, at the lowest threshold of each range, as wakes",
               "per hour of enabled time. Trials run side by side from enable, each for a",
               "fixed number of cycles; a trial that wakes stops adding time. The bench's",
-              "noise (factor 1) and the same noise times 1.5, 2, 3 and 4 are run.",
+              "noise (factor 1) and the same noise times 1.5, 2, 3 and 4 are run. Where",
+              "another corner has a lower threshold over its own noise, its bench's noise",
+              f"is run there too ({WORST_RATIO_TRIALS} trials).",
               "",
               "simulated: counts from the model, with the 95% upper bound (3.0 over the",
               "time) where no wake occurred.",
@@ -527,12 +537,14 @@ def sweep_false_wake(record, figures, command):
               ""]
     rows = {}
     for tag in RANGES:
-        corner = picks[tag][1]
-        params = range_parameters(figures[corner], tag)
-        code = model.best_code(params, tag)
+        cases = [(picks[tag][1], factor, trials) for factor, trials in FALSE_WAKE_TRIALS.items()]
+        if worst[tag] != picks[tag][1]:
+            cases.append((worst[tag], 1.0, WORST_RATIO_TRIALS))
         cycles = FALSE_WAKE_CYCLES[tag]
         span = cycles / model.TARGETS[tag]
-        for factor, trials in FALSE_WAKE_TRIALS.items():
+        for corner, factor, trials in cases:
+            params = range_parameters(figures[corner], tag)
+            code = model.best_code(params, tag)
             noise = params.noise_vrms[tag] * factor
             counts = {}
             started = time.time()
@@ -544,7 +556,7 @@ def sweep_false_wake(record, figures, command):
             exposure_s = float(np.sum(np.where(woke, result / model.TARGETS[tag], span)))
             hours = exposure_s / 3600
             edges_analytic, wakes_analytic = analytic_rates(params, tag, code, noise)
-            rows[(tag, factor)] = {
+            rows[(tag, corner, factor)] = {
                 "corner": corner, "noise": noise, "hours": hours, "wakes": int(woke.sum()),
                 "edges": int(counts["edges"].sum()), "reacquired": int(counts["reacquired"].sum()),
                 "bound": POISSON_95 / hours, "edges_analytic": edges_analytic * 3600,
@@ -554,7 +566,7 @@ def sweep_false_wake(record, figures, command):
     lines.append(f"{'range':<6} {'corner':<15} {'noise uV':>8} {'time h':>7} {'wakes':>5} "
                  f"{'wakes/h':>10} {'edges':>7} {'edges/h':>10} {'analytic edges/h':>16} "
                  f"{'analytic wakes/h':>16} {'reacquired':>10}")
-    for (tag, factor), row in rows.items():
+    for (tag, corner, factor), row in rows.items():
         rate = (f"{row['wakes'] / row['hours']:10.3g}" if row["wakes"]
                 else f"{'<' + format(row['bound'], '.3g'):>10}")
         lines.append(f"{tag:<6} {row['corner']:<15} {row['noise'] * 1e6:>8.1f} {row['hours']:>7.4f} "
@@ -562,8 +574,9 @@ def sweep_false_wake(record, figures, command):
                      f"{row['edges'] / row['hours']:>10.3g} {row['edges_analytic']:>16.3g} "
                      f"{row['wakes_analytic']:>16.3g} {row['reacquired']:>10}")
     lines.append("")
-    for tag in RANGES:
-        row = rows[(tag, 1.0)]
+    for (tag, corner, factor), row in rows.items():
+        if factor != 1.0:
+            continue
         simulated = (f"{row['wakes']} wakes in {row['hours']:.4f} h, {row['wakes'] / row['hours']:.3g} per hour"
                      if row["wakes"] else
                      f"no wake in {row['hours']:.4f} h, under {row['bound']:.3g} per hour (95%)")
@@ -574,8 +587,8 @@ def sweep_false_wake(record, figures, command):
 
     plt, figure, axes = figure_axes()
     for axis, tag in zip(axes, RANGES):
-        factors = [factor for key_tag, factor in rows if key_tag == tag]
-        selected = [rows[(tag, factor)] for factor in factors]
+        selected = [row for (key_tag, corner, factor), row in rows.items()
+                    if key_tag == tag and corner == picks[tag][1]]
         noise = [row["noise"] * 1e6 for row in selected]
         fine = np.linspace(min(noise), max(noise), 60)
         params = range_parameters(figures[selected[0]["corner"]], tag)
@@ -609,7 +622,7 @@ def sweep_false_wake(record, figures, command):
 # ==============================================================================
 
 def sweep_reject(record, figures, command):
-    table, picks, thresholds = corner_table(figures)
+    table, picks, thresholds, _ = corner_table(figures)
     lines = header(command, record, CORNERS, figures) + table
     lines += ["Smallest interferer amplitude at the source that wakes the channel within",
               f"{REJECT_CYCLES} cycles of enable, interferer alone from enable, no noise, at the",

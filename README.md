@@ -143,6 +143,16 @@ These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
 layout's latch-up and wide-metal spacing counts.
 
+`make sweeps` runs the model, detect_block and noise benches at tt, ss and
+ff and then sweeps the channel model's time-domain channel: the wake
+probability against the tone's amplitude at the highest and lowest threshold,
+the false-wake rate with noise alone, and the smallest interferer that wakes
+the channel against its frequency. Each sweep also has its own target
+(`sweep-wake`, `sweep-false-wake`, `sweep-reject`), and each writes a printout
+under review/results/model/ and a picture under doc/. The whole set takes
+about 15 minutes. These figures are the model's, not a transistor-level
+simulation's.
+
 `make seq-netlist` synthesises the sequencer with Yosys to the kit's
 standard cells and writes build/seq/gw_seq.spice, which the power-down bench
 puts on `vdd_dig` in place of the co-simulated model. `make flow` takes the
