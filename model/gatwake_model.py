@@ -17,7 +17,7 @@ CLOCK_HZ = 1e6
 SETTLE_CLOCKS = 40
 WAKE_PERIODS = 16
 WINDOWS = {"25k": (30, 50), "100k": (8, 12)}
-REACQUIRE_CLOCKS = 4
+REACQUIRE_CLOCKS = 4             # arm held low on re-acquisition, until the RTL sets it
 TARGETS = {"25k": 25e3, "100k": 100e3}
 
 

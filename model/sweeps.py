@@ -683,11 +683,13 @@ def sweep_reject(record, figures, command):
                         label="no wake to 100 mV")
         axis.loglog([3.0], [REJECT_SPEC_MV], "x", color="k", markersize=6, label="10 mV at 3 f0")
         axis.set_ylim(0.3, 200)
+        axis.set_xticks([0.3, 0.5, 1, 2, 3], labels=["0.3", "0.5", "1", "2", "3"])
+        axis.minorticks_off()
         axis.set_title(f"{tag} range at {corner} (model)")
         axis.set_xlabel("interferer frequency / nominal f0")
         axis.set_ylabel("interferer amplitude at the source (mV)")
-        axis.grid(True, which="both", linewidth=0.3)
-        axis.legend(loc="upper left", fontsize=6)
+        axis.grid(True, linewidth=0.3)
+        axis.legend(loc="lower left", fontsize=6)
     save_figure(plt, figure, "rejection")
 
 
