@@ -17,7 +17,7 @@ CLOCK_HZ = 1e6
 SETTLE_CLOCKS = 40
 WAKE_PERIODS = 16
 WINDOWS = {"25k": (30, 50), "100k": (8, 12)}
-REACQUIRE_CLOCKS = 4             # arm held low on re-acquisition, until the RTL sets it
+REACQUIRE_CLOCKS = 32            # arm held low on re-acquisition, the sequencer's REARM_CLOCKS
 TARGETS = {"25k": 25e3, "100k": 100e3}
 
 
@@ -75,12 +75,6 @@ def best_code(params, range_tag):
     target = TARGETS[range_tag]
     codes = range(len(params.g2))
     return min(codes, key=lambda code: abs(centre_frequency(params, code, range_tag) - target))
-
-
-def trip_at_source(params, range_tag):
-    """Trip amplitude referred to the source, as a peak: half the
-    peak-to-peak trip plus the droop, over the centre gain."""
-    return (params.trip_vpp / 2 + params.droop_v) / centre_gain(params, range_tag)
 
 
 # ==============================================================================
