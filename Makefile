@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim generated test typical signoff review crossings robustness operating-point lowpass-peak clean
+.PHONY: all cosim generated test typical signoff review crossings robustness operating-point lowpass-peak offset clean
 
 all: cosim
 
@@ -145,6 +145,17 @@ LOWPASS_PEAK_RUNS := lowpass_peak:ss_1p08V_m20C lowpass_peak:ff_1p32V_85C
 
 lowpass-peak:
 	$(call records,review/results,$(LOWPASS_PEAK_RUNS),,12)
+
+# Trim search of both ranges with the source DC at -20 to +20 mV off vcm and
+# with amp forced either way at three corners, then thirty mismatch samples
+# of another draw than CI's at the source DC of -10 and +10 mV.
+OFFSET_RUNS         := offset:$(TYPICAL) offset:ss_1p08V_m20C offset:ff_1p32V_85C
+OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
+OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
+
+offset:
+	$(call records,review/results/offset,$(OFFSET_RUNS))
+	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
 
 clean:
 	rm -rf build

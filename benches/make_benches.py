@@ -72,14 +72,15 @@ xtune  vdd 0 pwr ib_tune c3 c2 c1 c0 vcm va vb vcg                     gw_tune
 xdet   vdd 0 bp arm det ib_det                                         gw_detect
 """
 
-AMP = "xamp   vdd 0 vin amp va vb ib_amp vcm vcg pwr                          gw_amp"
+AMP = "xamp   vdd 0 vin amp va vb ib_amp vcm vcg pwr arm                      gw_amp"
 CORE = "xcore  vdd 0 amp bp lp range va vb ib_bp ib_lp vcm vcg pwr            gw_core"
 
 # The loop-gain bench opens each OTRA output through a probe, so it builds the
 # preamplifier and the core from their passive networks and OTRAs.
 AMP_OPEN = """\
 xampn  0 vin amp ap an va vb                                           gw_amp_net
-xampo  vdd 0 ap an ampo ib_amp vcm vcg pwr                             gw_otra cw=12.9u ibr=1 lcg=4u wo1=3.8u wsf=4u"""
+xampo  vdd 0 ap an ampo ib_amp vcm vcg pwr                             gw_otra cw=12.9u ibr=1 lcg=4u wo1=3.8u wsf=4u
+xamps  vdd 0 amp ap an ib_amp vcm arm pwr                              gw_servo"""
 CORE_OPEN = """\
 xcoren vdd 0 amp bp lp p1 n1 p2 n2 range va vb vcm                     gw_core_net
 xbpo   vdd 0 p1 n1 bpo ib_bp vcm vcg pwr                               gw_otra
@@ -497,7 +498,7 @@ BLOCKS = """\
 xpwr   vdd 0 en vdd_dig rst_n pwr_i arm_i wake_i pwr arm wake          gw_pwr
 xbias  vdd 0 pwr vcm ready ib_tune ib_amp ib_bp ib_lp ib_det           gw_bias
 xtune  vdd 0 pwr ib_tune c3 c2 c1 c0 vcm va vb vcg                     gw_tune
-xamp   vdd 0 vin amp va vb ib_amp vcm vcg pwr                          gw_amp
+xamp   vdd 0 vin amp va vb ib_amp vcm vcg pwr arm                      gw_amp
 xcore  vdd 0 amp bp lp range va vb ib_sense ib_lp vcm vcg pwr          gw_core
 xdet   vdd 0 bp arm det ib_det                                         gw_detect
 vsense ib_bp  ib_sense 0
@@ -772,6 +773,108 @@ def lowpass_peak():
                 "rest levels and lowpass peak under a tone at f0, vin off vcm", body, control)
 
 
+# Source DC levels around vcm, and a current into the preamplifier's
+# non-inverting virtual ground that moves amp by 95 mV at the top code (G2 of
+# 0.7 uS) and by 140 mV at code 8, either way, with the source at vcm.
+OFFSET_LEVELS = (("m20", -0.02, 0), ("m10", -0.01, 0), ("zero", 0, 0), ("p10", 0.01, 0),
+                 ("p20", 0.02, 0), ("force_down", 0, -70e-9), ("force_up", 0, 70e-9))
+FORCE_NODE = "xamp.inp"
+
+SEARCH_NAMES = ["code_best", "err_best", "f0_best", "q_best", "gain_best", "f0_code8", "step",
+                "k", "searching"]
+
+
+def offset_case(tag, label):
+    """Trim search at the levels already set, then the rest at the best code."""
+    rng, target = RANGES[tag]
+    case = f"{tag}_{label}" if label else tag
+    control = SEARCH.format(low=target / 4, high=target * 4, target=target)
+    control += (f"let gain_{case} = gain_best\n"
+                f'echo "code_{case} = $&code_best"\n'
+                f'echo "f0_{case}_hz = $&f0_best"\n'
+                f'echo "q_{case} = $&q_best"\n'
+                f'echo "gain_{case}_vv = $&gain_best"\n'
+                "alterparam code = $&code_best\n"
+                "reset\n"
+                "op\n"
+                f"let amp_{case}_mv = 1000*(v(amp) - v(vcm))\n"
+                f"let lp_{case}_mv = 1000*(v(lp) - v(vcm))\n"
+                f'echo "amp_{case}_mv = $&amp_{case}_mv"\n'
+                f'echo "lp_{case}_mv = $&lp_{case}_mv"\n')
+    return control
+
+
+def offset_deck(name, about, title, cases):
+    body = offset_body(".param iforce = 0\n", "")
+    body += ("\n* current into the preamplifier's virtual ground, forcing amp off vcm\n"
+             f"iforce 0      {FORCE_NODE} dc {{iforce}}\n")
+    control = "* figures carried across analyses\n"
+    names = list(SEARCH_NAMES)
+    for tag in RANGES:
+        names += [f"gain_{tag}_{label}" if label else f"gain_{tag}" for label, _, _ in cases]
+    for vector in names:
+        control += f"let {vector} = 0\n"
+    for tag, (rng, target) in RANGES.items():
+        control += f"\n* {tag} range\nalterparam rng = {rng}\n"
+        for label, offset, force in cases:
+            if offset is not None:
+                control += f"alterparam vin_offset = {offset}\nalterparam iforce = {force}\n"
+            control += offset_case(tag, label)
+        if any(label == "zero" for label, _, _ in cases):
+            control += "\n* centre gain against its value with the source at vcm\n"
+            for label, _, _ in cases:
+                if label != "zero":
+                    control += (f"let ratio = gain_{tag}_{label}/gain_{tag}_zero\n"
+                                f'echo "gain_ratio_{tag}_{label} = $&ratio"\n')
+    review_deck(name, about, title, body, control)
+
+
+def offset():
+    offset_deck("offset", "trim search with the source DC off vcm",
+                "Q, f0 and centre gain with the source DC off vcm and amp forced", OFFSET_LEVELS)
+    offset_deck("offset_at", "trim search at one source DC level",
+                "Q, f0 and centre gain at the source DC level vin_offset", (("", None, 0),))
+
+
+def servo_loop():
+    """Loop gain of the preamplifier's DC servo, broken at its sensing input."""
+    amp = (AMP_OPEN.replace("ampo", "amp")
+           .replace("xamps  vdd 0 amp ap an", "xamps  vdd 0 amps ap an"))
+    body = CODE_BITS.format(rng=0) + ".param armed = 1\n\n"
+    body += ".include cells/gw_amp.spice\n.include cells/gw_core.spice\n\n"
+    body += ANALOG.format(code_pins=CODE_PINS, amp=amp, core=CORE).replace(
+        "varm   arms   0      {vdd}", "varm   arms   0      {vdd*armed}")
+    body += """
+* ==============================================================================
+* Probe
+* ==============================================================================
+* The servo senses amp with a gate only, so one voltage source breaks its loop.
+vps    amps   amp    dc 0 ac 1
+"""
+    control = ""
+    for armed, mode in ((1, "slow"), (0, "fast")):
+        for code in (0, 8, 15):
+            tag = f"{mode}_code{code}"
+            control += (f"\n* arm {'high' if armed else 'low'}, code {code}\n"
+                        f"alterparam armed = {armed}\nalterparam code = {code}\nreset\n"
+                        "alter vtone acmag=0\n"
+                        "ac dec 40 0.1 10meg\n"
+                        "let t = -v(amp)/v(amps)\n"
+                        "let tm = mag(t)\n"
+                        "let tp = 180/pi*cph(t)\n"
+                        "meas ac fu when tm=1 fall=1\n"
+                        "meas ac pu find tp when tm=1 fall=1\n"
+                        "meas ac tdc find tm at=1\n"
+                        f"let fu_{tag}_hz = fu\n"
+                        f"let pm_{tag}_deg = 180 + pu\n"
+                        f"let dc_{tag}_db = 20*log10(tdc)\n"
+                        f'echo "fu_{tag}_hz = $&fu_{tag}_hz"\n'
+                        f'echo "pm_{tag}_deg = $&pm_{tag}_deg"\n'
+                        f'echo "dc_{tag}_db = $&dc_{tag}_db"\n')
+    review_deck("servo_loop", "loop gain of the preamplifier servo",
+                "loop gain of the preamplifier's DC servo, arm high and low", body, control)
+
+
 def behaviour():
     """Overload, re-enable and silence on the whole channel, 25 kHz range."""
     params = CODE_BITS.format(rng=0)
@@ -874,6 +977,8 @@ def main():
     branch_current()
     lowpass_rest()
     lowpass_peak()
+    offset()
+    servo_loop()
     behaviour()
     robustness("25k")
     robustness("100k")
