@@ -147,9 +147,11 @@ lowpass-peak:
 	$(call records,review/results,$(LOWPASS_PEAK_RUNS),,12)
 
 # Trim search of both ranges with the source DC at -20 to +20 mV off vcm and
-# with amp forced either way at three corners, then thirty mismatch samples
-# of another draw than CI's at the source DC of -10 and +10 mV.
-OFFSET_RUNS         := offset:$(TYPICAL) offset:ss_1p08V_m20C offset:ff_1p32V_85C
+# with amp forced either way, and the servo's loop gain, at three corners;
+# then thirty mismatch samples of another draw than CI's at the source DC of
+# -10 and +10 mV.
+OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
+OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
 OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
 OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
 

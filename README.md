@@ -35,6 +35,7 @@ The figure shows the signal path and the control of the channel.
 | gw_otra | cells/gw_otra.spice | common-gate MDCC input with common-mode loop, gain stage, follower |
 | gw_mosc | cells/gw_mosc.spice | matched MOS-C pairs and their series chains (from cells/gw_mosc.py) |
 | gw_amp | cells/gw_amp.spice | OTRA preamplifier, gain G1/G2 = 2 |
+| gw_servo | cells/gw_servo.spice | DC servo of the preamplifier output, fast while `arm` is low (inside gw_amp) |
 | gw_core | cells/gw_core.spice | two-OTRA Tow-Thomas bandpass, cap_cmim bank for the 4:1 range |
 | gw_detect | cells/gw_detect.spice | valley holder, matched follower, comparator with hysteresis |
 | gw_pwr | cells/gw_pwr.spice | header for `vdd_dig`, rail detector for `rst_n`, isolation gates |
@@ -137,7 +138,11 @@ resistor and capacitor corners) and `make robustness` (whole-channel wake
 under fourteen stimuli beyond the benches' own). `make operating-point`
 solves the channel's rest from node sets at the rails and from power-up, and
 `make lowpass-peak` prints the rest levels and the lowpass peak on twelve
-mismatch samples at ss and ff. `JOBS=N` caps the cores of each record.
+mismatch samples at ss and ff. `make offset` runs the trim search of both
+ranges with the source's DC from 20 mV below to 20 mV above `vcm` and with
+`amp` forced either way at three corners, and on thirty mismatch samples of
+another seed than CI's at 10 mV either side. It also prints the loop gain
+of the preamplifier's DC servo at codes 0, 8 and 15 with `arm` high and low. `JOBS=N` caps the cores of each record.
 These review runs use the schematic core. `make layout` draws the core
 into build/gds/ and its picture into doc/, and `make rules` prints the
 layout's latch-up and wide-metal spacing counts.
