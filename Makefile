@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak clean
+.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak offset clean
 
 all: cosim
 
@@ -205,7 +205,7 @@ lowpass-peak:
 response-plots: cosim layout
 	$(PYTHON) tools/response_plots.py
 
-# ==============================================================================
+# =======================================================================
 # Channel model sweeps, outside CI
 # ==============================================================================
 # Every sweep first runs the model, detect_block and noise benches at tt, ss
@@ -226,6 +226,19 @@ sweep-false-wake: layout
 
 sweep-reject: layout
 	$(PYTHON) model/sweeps.py reject
+=======
+# Trim search of both ranges with the source DC at -20 to +20 mV off vcm and
+# with amp forced either way, and the servo's loop gain, at three corners;
+# then thirty mismatch samples of another draw than CI's at the source DC of
+# -10 and +10 mV.
+OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
+OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
+OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
+OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
+
+offset:
+	$(call records,review/results/offset,$(OFFSET_RUNS))
+	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
 
 clean:
 	rm -rf build
