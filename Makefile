@@ -199,13 +199,26 @@ LOWPASS_PEAK_RUNS := lowpass_peak:ss_1p08V_m20C lowpass_peak:ff_1p32V_85C
 lowpass-peak:
 	$(call records,review/results,$(LOWPASS_PEAK_RUNS),,12)
 
+# Trim search of both ranges with the source DC at -20 to +20 mV off vcm and
+# with amp forced either way, and the servo's loop gain, at three corners;
+# then thirty mismatch samples of another draw than CI's at the source DC of
+# -10 and +10 mV.
+OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
+OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
+OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
+OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
+
+offset:
+	$(call records,review/results/offset,$(OFFSET_RUNS))
+	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
+
 # Bandpass response and f0 over the codes at three corners, for the datasheet
 .PHONY: response-plots
 
 response-plots: cosim layout
 	$(PYTHON) tools/response_plots.py
 
-# =======================================================================
+# ==============================================================================
 # Channel model sweeps, outside CI
 # ==============================================================================
 # Every sweep first runs the model, detect_block and noise benches at tt, ss
@@ -226,19 +239,6 @@ sweep-false-wake: layout
 
 sweep-reject: layout
 	$(PYTHON) model/sweeps.py reject
-=======
-# Trim search of both ranges with the source DC at -20 to +20 mV off vcm and
-# with amp forced either way, and the servo's loop gain, at three corners;
-# then thirty mismatch samples of another draw than CI's at the source DC of
-# -10 and +10 mV.
-OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
-OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
-OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
-OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
-
-offset:
-	$(call records,review/results/offset,$(OFFSET_RUNS))
-	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
 
 clean:
 	rm -rf build
