@@ -47,14 +47,13 @@ flow:
 	$(PYTHON) flow/flow.py
 
 # ==============================================================================
-# Generated netlists and decks
+# Generated netlist
 # ==============================================================================
-# The committed copies must equal what the generators write.
+# The committed MOS-C chains must equal what cells/gw_mosc.py writes.
 
 generated:
 	$(PYTHON) cells/gw_mosc.py
-	$(PYTHON) benches/make_benches.py
-	git diff --exit-code -- cells/gw_mosc.spice benches review
+	git diff --exit-code -- cells/gw_mosc.spice
 
 # ==============================================================================
 # Sign-off

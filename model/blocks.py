@@ -364,9 +364,22 @@ def integrators(folder, header, netlist, code, range_tag, target, figures):
     }
 
 
+def inline_includes(text):
+    """The deck with its bench includes (benches/include/) written in place,
+    since ngspice would look for them beside the run's own deck."""
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("benches/"):
+            lines.append(inline_includes((ROOT / fields[1]).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def chain_search(folder, range_tag, header, netlist):
     """The transistor chain's own trim search (the trim deck of the range)."""
     deck = (ROOT / f"benches/trim_{range_tag}.sp").read_text()
-    body = deck.split("\n", 1)[1]
+    body = inline_includes(deck.split("\n", 1)[1])
     log = run_deck(folder, f"chain_{range_tag}", body, header, netlist)
     return read_figures(log, ["code", "f0_hz", "q", "gain_vv"])

@@ -120,11 +120,10 @@ completed. The run took 101.1 core-minutes, over the budget of 100, and
 
 Two commands cover normal use. The first runs the whole channel at typical
 with a 2 mV tone at 25 kHz and prints the wake latency. The second is the
-test that CI runs: it checks that the generated decks are current, builds the
-sequencer library, the synthesised sequencer's netlist and the core's layout,
-runs the unit tests and the layout
-rule counts, signs off the drawn core with its two planted faults and then
-the whole channel, and prints
+test that CI runs: it checks that the generated MOS-C chains are current,
+builds the sequencer library, the synthesised sequencer's netlist and the
+core's layout, runs the unit tests and the layout rule counts, signs off the
+drawn core with its two planted faults and then the whole channel, and prints
 each bench's wall time, the total core-minutes and the open items.
 
 ```
@@ -171,7 +170,34 @@ The views that exist are the schematics of every block, the drawn and
 extracted gw_core, the RTL of the sequencer, its netlist from synthesis and
 its layout from the stock flow. No other block is drawn.
 
-## 4. Tools
+## 4. Testbenches
+
+The decks under benches/ and review/ are plain ngspice decks written by hand.
+Each holds its own parameters, stimulus and measures, and takes the parts
+that several decks share from benches/include/ through `.include` lines.
+Include paths are given from the project root, where signoff runs every deck.
+The include files are listed in the table below.
+
+| File | Contents | Needs from the deck |
+|---|---|---|
+| code.sp | range and trim code pins, each through 1 kOhm | `code`, `rng` |
+| pins.sp | supply, `pwr` and `arm` held high, and code.sp | `code`, `rng` |
+| chip_pins.sp | supply, `en` rising at `ten`, and code.sp | `code`, `rng`, `ten` |
+| front_end.sp | `vcm` buffer to `fe` and the 50 kOhm source resistance from `src` | `vtone` from `src` to `fe` |
+| chain.sp | bias, tuning, preamplifier, core and detector for AC runs | pins.sp or its equal |
+| blocks.sp | the blocks wired as in the top netlist, the core's bias sensed by `vsense` | sequencer.sp |
+| sequencer.sp | co-simulated sequencer, 1 MHz clock, bridges and kit buffers | the library from `make cosim` |
+| chip.sp | top netlist instance and sequencer.sp | chip_pins.sp or its equal |
+| pwr_hold.sp | `pwr` held high for the code search, released by `search_on` = 0 | chip.sp |
+| search.sp | `.control` script of the trim code search | vector `target_hz`, variable `bandpass` |
+
+search.sp is a `.control` block of its own, so a deck closes its `.control`
+block before the `.include` line and opens another after it. ngspice runs
+the blocks in the order of the deck. Vectors that must outlive an analysis,
+`target_hz` among them, must be made before the deck's first analysis, so
+that they sit in the constant plot.
+
+## 5. Tools
 
 The project needs these tools on the machine.
 
@@ -183,7 +209,7 @@ The project needs these tools on the machine.
 | Yosys with read_slang | synthesis of the sequencer |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's place and route on ihp-sg13g2 |
 | Icarus Verilog | the sequencer's testbench and reset test |
-| Python 3 with the klayout module | generators of the decks and the MOS-C chains, the layout script, tools and tests |
+| Python 3 with the klayout module | generator of the MOS-C chains, the layout script, tools and tests |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
 
