@@ -191,6 +191,14 @@ class Readers(unittest.TestCase):
             with self.assertRaises(blocks.SimulationError, msg=text):
                 blocks.read_figures(text, ["vin_25k_uv"])
 
+    def test_trim_deck_inlined(self):
+        for range_tag in ("25k", "100k"):
+            deck = (blocks.ROOT / f"benches/trim_{range_tag}.sp").read_text()
+            text = blocks.inline_includes(deck)
+            self.assertNotIn(".include benches/", text)
+            self.assertIn("while searching gt 0", text)
+            self.assertIn("xcore", text)
+
     def test_detect_figures(self):
         figures = sweeps.detect_figures(DETECT)
         self.assertAlmostEqual(figures["25k"]["trip"], 0.0826579)
