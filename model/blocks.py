@@ -296,10 +296,11 @@ AMPLIFIER = """\
 * ==============================================================================
 * Preamplifier from the 50 kOhm source into the core's input pair
 * ==============================================================================
+* arm tied to pwr, so the DC servo runs in its slow mode, as after arm
 evg    vg     0      vsg    0      1
 vsrc   src    vg     dc 0 ac 1
 rsrc   src    vin    50k
-xamp   vdd 0 vin amp va vb ib_amp vsg vcg pwr                          gw_amp
+xamp   vdd 0 vin amp va vb ib_amp vsg vcg pwr pwr                      gw_amp
 """
 
 
