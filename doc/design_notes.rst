@@ -504,3 +504,63 @@ The model's f0 then lies within 0.7 to 2.9% of the chain's at the three
 corners (model bench, extracted core, model code of commit c025019). Q and the
 centre gain are read from the core's own AC run, because the stage's real
 part put Q of the 100 kHz range 20% low.
+
+41. Detector blinded by a level step after arm
+==============================================
+
+On a 1 ms supply ramp at ss, ``arm`` rose with the supply at 0.93 V. The
+held valley was then acquired at the level of that supply, about 0.12 V
+below its final value, and afterwards its pull-up climbed only about 0.1 V
+a millisecond, so ``det`` stayed high with no edge and the 100 kHz range
+woke 68 cycles after the ramp (ramp_wake of review/review.toml, ss,
+schematic, sequencer of commit acbcef6). A step of the input's DC or the
+settling of the DC servo leaves the valley low in the same way. The
+sequencer now drops ``arm`` for 32 clocks whenever the synchronised ``det``
+has stayed high for longer than the longest period of the window (50 clocks
+at 25 kHz, 12 at 100 kHz), which lets the tracking pull-up lift the valley
+and starts a new acquisition window, and the count starts again. The same
+run then woke 8.5 cycles after the ramp on the 100 kHz range and 15.2 on
+the 25 kHz range (ramp_wake, ss, schematic, commit 7223951). The 32 clocks
+cover a lift of 0.15 V at half the typical tracking current; the tracking
+current itself was not measured.
+
+42. Yosys's SPICE writer and the kit's cell pin order
+=====================================================
+
+Yosys's write_spice wrote each kit cell's pins in Liberty order and without
+supplies (``Q CLK D RESET_B`` where the kit's SPICE subcircuit has ``Q CLK
+D RESET_B VDD VSS`` in another order for some cells), which would have
+wired the synthesised sequencer wrongly in the power-down bench without an
+error. tools/seq_netlist.py writes the netlist itself in the order of each
+cell's subcircuit in the kit's netlist, adds the supplies, and fails on any
+pin it cannot place (tests/test_seq_netlist.py).
+
+43. Threshold at the source above its window at ff
+==================================================
+
+The comparator's trip is a supply ratio, 93 mV peak-to-peak at ff and
+1.32 V on the 25 kHz range against 72 mV at ss and 1.08 V (detect_block of
+review/review.toml, schematic), while the centre gain from the source to
+``bp`` is 32 to 35, below the 39 that the threshold budget assumed. The
+trip referred to the source, half the peak-to-peak trip and one cycle of
+droop over the model's centre gain at the best code, is 1.05 to 1.52 mV on
+the 25 kHz range and 0.99 to 1.47 mV on the 100 kHz range over the three
+corners, so at ff it is above the 1.4 mV of the threshold window
+(make sweeps, review/results/model, block runs of commit d01577a). A 2 mV
+tone still wakes at every corner with a probability of 1.000 in the model
+and within 40 cycles on transistors. Raising the centre gain to about 39
+and lowering the trip ratio to centre the window were not done; the item
+stays open (trip_window).
+
+44. Noise margin of the 100 kHz range
+=====================================
+
+The noise bench puts 225 uV rms in the 100 kHz passband at the source at
+typical (175 to 275 uV over the corners), so the trip stands only 5.3 to
+5.7 sigma above the noise on that range, against about 10 sigma on the
+25 kHz range. The model saw no false wake in 0.27 hours of enabled time at
+the lowest threshold, but with twice the noise it gave 1820 false wakes an
+hour, and its analytic estimate at ff is about 20 an hour (make sweeps,
+review/results/model). The OTRA's noise on the 100 kHz range should come
+down by about 1.5 times; that was not done, and noise_budget stays open
+with these figures.
