@@ -528,10 +528,10 @@ current itself was not measured.
 =====================================================
 
 Yosys's write_spice wrote each kit cell's pins in Liberty order and without
-supplies (``Q CLK D RESET_B`` where the kit's SPICE subcircuit has ``Q CLK
-D RESET_B VDD VSS`` in another order for some cells), which would have
-wired the synthesised sequencer wrongly in the power-down bench without an
-error. tools/seq_netlist.py writes the netlist itself in the order of each
+supplies (a flip-flop as clock, data, reset and output, where the kit's
+subcircuit sg13g2_dfrbpq_1 is ``Q CLK D RESET_B VDD VSS``), which would
+have wired the synthesised sequencer wrongly in the power-down bench
+without an error. tools/seq_netlist.py writes the netlist itself in the order of each
 cell's subcircuit in the kit's netlist, adds the supplies, and fails on any
 pin it cannot place (tests/test_seq_netlist.py).
 
