@@ -82,7 +82,8 @@ rules:
 # $(call records,FOLDER,BENCH:CORNER ...,EXTRA,SAMPLES) runs each bench at its
 # corner and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
 # SAMPLES is the mismatch sample count, none when left out. JOBS caps the
-# cores of each run.
+# cores of each run. signoff's summary line stops after a few dozen figures,
+# so every figure that each run's log prints is appended below it.
 define records
 	mkdir -p $(1)
 	@for run in $(2); do \
@@ -91,6 +92,12 @@ define records
 	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples $(or $(4),0)$(if $(JOBS), -j $(JOBS))$(if $(3), $(3))"; \
 	  echo "$$command" > $$out; \
 	  $$command >> $$out 2>&1 || true; \
+	  runs=$$(grep -o 'runs in [^ ]*' $$out | tail -n 1 | cut -d' ' -f3); \
+	  for log in $$runs/$$bench/*/run.log; do \
+	    test -f $$log || continue; \
+	    echo "figures of $$(basename $$(dirname $$log))" >> $$out; \
+	    grep -E '^[A-Za-z0-9_]+ = ' $$log >> $$out; \
+	  done; \
 	  echo "$$out"; \
 	done
 endef
@@ -152,7 +159,7 @@ lowpass-peak:
 # -10 and +10 mV.
 OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
 OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
-OFFSET_SAMPLE_RUNS  := offset_at:$(TYPICAL) offset_at:ss_1p08V_m20C
+OFFSET_SAMPLE_RUNS  := $(foreach corner,$(TYPICAL) ss_1p08V_m20C,offset_at_100k:$(corner) offset_at_25k:$(corner))
 OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
 
 offset:

@@ -804,17 +804,18 @@ def offset_case(tag, label):
     return control
 
 
-def offset_deck(name, about, title, cases):
+def offset_deck(name, about, title, cases, tags=tuple(RANGES)):
     body = offset_body(".param iforce = 0\n", "")
     body += ("\n* current into the preamplifier's virtual ground, forcing amp off vcm\n"
              f"iforce 0      {FORCE_NODE} dc {{iforce}}\n")
     control = "* figures carried across analyses\n"
     names = list(SEARCH_NAMES)
-    for tag in RANGES:
+    for tag in tags:
         names += [f"gain_{tag}_{label}" if label else f"gain_{tag}" for label, _, _ in cases]
     for vector in names:
         control += f"let {vector} = 0\n"
-    for tag, (rng, target) in RANGES.items():
+    for tag in tags:
+        rng, target = RANGES[tag]
         control += f"\n* {tag} range\nalterparam rng = {rng}\n"
         for label, offset, force in cases:
             if offset is not None:
@@ -832,8 +833,10 @@ def offset_deck(name, about, title, cases):
 def offset():
     offset_deck("offset", "trim search with the source DC off vcm",
                 "Q, f0 and centre gain with the source DC off vcm and amp forced", OFFSET_LEVELS)
-    offset_deck("offset_at", "trim search at one source DC level",
-                "Q, f0 and centre gain at the source DC level vin_offset", (("", None, 0),))
+    for tag in RANGES:
+        offset_deck(f"offset_at_{tag}", f"trim search at one source DC, {tag}",
+                    f"Q, f0 and centre gain at the source DC level vin_offset, {tag} range",
+                    (("", None, 0),), (tag,))
 
 
 def servo_loop():
