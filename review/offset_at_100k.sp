@@ -1,10 +1,10 @@
-Q, f0 and centre gain at the source DC level vin_offset
+Q, f0 and centre gain at the source DC level vin_offset, 100k range
 * ------------------------------------------------------------------------------
-* offset_at.sp     trim search at one source DC level
+* offset_at_100k.sp trim search at one source DC, 100k range
 * ------------------------------------------------------------------------------
 
 .param code       = 8
-.param rng        = 0
+.param rng        = 1
 .param vin_offset = 0
 .param iforce     = 0
 
@@ -38,29 +38,7 @@ let f0_code8 = 0
 let step = 0
 let k = 0
 let searching = 0
-let gain_25k = 0
 let gain_100k = 0
-
-* 25k range
-alterparam rng = 0
-let target_hz = 25e3
-.endc
-
-.include benches/include/search.sp
-
-.control
-let gain_25k = gain_best
-echo "code_25k = $&code_best"
-echo "f0_25k_hz = $&f0_best"
-echo "q_25k = $&q_best"
-echo "gain_25k_vv = $&gain_best"
-alterparam code = $&code_best
-reset
-op
-let amp_25k_mv = 1000*(v(amp) - v(vcm))
-let lp_25k_mv = 1000*(v(lp) - v(vcm))
-echo "amp_25k_mv = $&amp_25k_mv"
-echo "lp_25k_mv = $&lp_25k_mv"
 
 * 100k range
 alterparam rng = 1
