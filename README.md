@@ -39,7 +39,8 @@ The figure shows the signal path and the control of the channel.
 | gw_core | cells/gw_core.spice | two-OTRA Tow-Thomas bandpass, cap_cmim bank for the 4:1 range |
 | gw_detect | cells/gw_detect.spice | valley holder, matched follower, comparator with hysteresis |
 | gw_pwr | cells/gw_pwr.spice | header for `vdd_dig`, rail detector for `rst_n`, isolation gates |
-| gw_seq | rtl/gw_seq.sv | settle, period count and wake |
+| gw_seq | rtl/gw_seq.sv | settle, period count, re-acquisition and wake |
+| model | model/gatwake_model.py | channel model, its block runs (model/blocks.py) and bench (model/model_bench.py) |
 | gatwake | cells/gatwake.spice | top netlist, blocks only |
 
 The pins of the IP are listed in the table below.
