@@ -370,3 +370,102 @@ extracted core, and open cases stand in the pending list.
        codes are 9 on both ranges, with 25.5 and 102.2 kHz, and every
        crossing is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
        review/results/crossings, schematic, commit 1069216).
+
+5. Findings on the corner closure
+=================================
+
+The build that closed the corners was reviewed with stimuli and a mismatch
+draw that the benches do not use, which gave W1 to W9. The table gives each
+case, the run that covers it and its outcome; runs named ``review`` use
+review/review.toml and the schematic core, and the mismatch row runs in CI
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Run
+     - Outcome
+   * - W1
+     - high
+     - Q and centre gain of the 100 kHz range fell with the DC at the
+       core's input, down to a dead channel in two of 30 samples.
+     - offset (review, ``make offset``) at tt, ss and ff; trim_100k with
+       its 12 mismatch samples (q_100k_mismatch).
+     - Mended by a DC servo on the preamplifier (cells/gw_servo.spice).
+       With the source's DC from -20 to +20 mV, ``amp`` rests within
+       1.1 mV of ``vcm`` and Q stays at 7.2 to 7.5 (25 kHz) and 8.0 to 9.9
+       (100 kHz) at the three corners; with ``amp`` forced 95 mV either way
+       through the preamplifier's input the servo holds it and Q moves by
+       less than 0.5% (review/results/offset, schematic, commit 45e1aa6).
+       q_100k_mismatch reads 8.11 to 9.75 over CI's 12 samples (trim_100k,
+       tt, extracted core, commit 95e7f75). The gain still moves 9% at
+       ss and -20 mV, through the preamplifier's own input pair. The
+       30-sample draws with another seed are not committed
+       (offset_samples).
+   * - W2
+     - high
+     - On a 1 ms supply ramp at ss the 100 kHz range woke 84 cycles after
+       the ramp.
+     - ramp_wake (review) at 0.2, 1 and 5 ms ramps and a DC step of 65 mV
+       around ``arm``.
+     - Mended in the sequencer (design note 41). At ss the 100 kHz range
+       wakes 8.5, 24.5 and before the end of the ramp for 1, 0.2 and
+       5 ms, the 25 kHz range 15.2, 17.1 and 2.2 cycles after it; at tt and
+       ff the 1 ms ramp wakes the 100 kHz range 15.5 and 24.6 cycles after
+       it; the DC steps wake in 23.0 to 28.0 cycles from enable
+       (review/results/ramp_wake, schematic, sequencer of commit 7223951).
+       The other corners of the 0.2 and 5 ms ramps were not run.
+   * - W3
+     - low
+     - The crossing ff_1p32V_85C_wcs seemed to run with typical passives.
+     - The run.sp of tune_block at that crossing.
+     - Not a fault. review/review.toml has given that crossing its wcs
+       keys since commit e7f6cc2, and the run loads res_wcs, cap_wcs and
+       hbt_wcs. ``make crossings`` was not rerun after the servo.
+   * - W4
+     - medium
+     - Every wake and reject transient reaches its operating point through
+       the transient fallback with the channel powered down.
+     - None yet.
+     - Open (powerdown_nodes, ss_operating_point).
+   * - W5
+     - high
+     - The acceptance could pass a repair whose range ends near 2 sigma.
+     - offset (review) with ``amp`` forced 95 mV either way; offset_at_25k
+       and offset_at_100k on 30 samples, seed 7, source DC at -10 and
+       +10 mV.
+     - The forced cases hold. The sample draws are open (offset_samples).
+   * - W6
+     - high
+     - A relative gain figure hides a trip referred to the source above
+       1.4 mV.
+     - The model's threshold at the source from detect_block and the
+       centre gain at each corner (``make sweeps``).
+     - Found: 1.52 and 1.47 mV at ff on the two ranges (design note 43).
+       Open (trip_window).
+   * - W7
+     - high
+     - A correction of ``amp`` after ``arm`` rings ``bp`` and blinds the
+       detector.
+     - As W2; the servo runs fast until ``arm`` and slow after it.
+     - Covered by the re-acquisition of W2. A 100 mV offset at ss settles
+       to 2.5 mV by ``arm`` (servo_loop and offset, review).
+   * - W8
+     - high
+     - A null that samples a node carrying the tone lands anywhere.
+     - wake_* benches have the tone present from enable.
+     - The servo averages continuously and samples nothing. Wake with the
+       tone at four phases and with 10 mV at 3 f0 beside it was not run
+       as its own case.
+   * - W9
+     - medium
+     - Ties against floating nodes can leak into nanoampere budgets.
+     - powerdown (CI), detect_block (review).
+     - The servo adds one tie, on its own integrating capacitor, which
+       holds both plates at ``vsg`` in power-down; no tie was added on
+       ``hold``, the virtual grounds or the MOS-C gates. The rest is open
+       with W4.
