@@ -397,7 +397,7 @@ on the extracted core.
        its 12 mismatch samples (q_100k_mismatch).
      - Mended by a DC servo on the preamplifier (cells/gw_servo.spice).
        With the source's DC from -20 to +20 mV, ``amp`` rests within
-       1.2 mV of ``vcm`` at tt and ss and 8.1 mV at ff, and Q stays at 7.2 to 7.5 (25 kHz) and 8.0 to 9.9
+       1.2 mV of ``vcm`` at tt and ss and 8.7 mV at ff, and Q stays at 7.2 to 7.5 (25 kHz) and 8.0 to 9.9
        (100 kHz) at the three corners; with ``amp`` forced 95 mV either way
        through the preamplifier's input the servo holds it and Q moves by
        less than 0.5% (review/results/offset, schematic, commit 45e1aa6).
