@@ -25,10 +25,11 @@ set num_threads=1
 optran 1 1 1 200n 100u 0
 
 * enable held high while the supply ramps over 1 ms
-* The ramp takes steps of at most 0.2 us. It stopped at tt and -20 C with
-* 0.5 us steps (design notes, section 39).
+* The ramp takes steps of at most 0.1 us. It stopped at tt and -20 C with
+* 0.5 us steps, and at tt and 85 C with 0.2 us, 0.86 ms into the ramp
+* (design notes, section 39).
 save i(vsense)
-tran 0.5u 1.2m 0 0.2u
+tran 0.5u 1.2m 0 0.1u
 meas tran ib_ramp find i(vsense) at=1.2m
 
 * normal enable on a settled supply

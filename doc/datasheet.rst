@@ -114,22 +114,181 @@ the window: the bandpass attenuates 3 f0 by 1/sqrt(1 + 7.1 Q^2).
 4. Characteristics
 ==================
 
-.. include:: datasheet_characteristics.rst
+The table gives every row of the specification and the channel's own rows
+at the three corners of sign-off: tt at 1.20 V and 27 C, ss at 1.08 V and
+-20 C with wcs resistors and capacitors, and ff at 1.32 V and 85 C with bcs
+ones. A range of values is the spread over the mismatch samples at typical
+or over the rows' own settings (temperature, tone amplitude). The last
+column says where each figure comes from. Transistor figures are whole-
+channel or block simulations with the drawn core from its extraction and
+the other blocks as schematics with estimated wire loads. The noise is an
+estimate from .noise, since ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+.. include:: datasheet_table.rst
+
+Stretch rows gate nothing. The 1 mV wake rows end at the run's length of 45
+cycles where no wake came, and the Q stretch window of 9 to 11 is met only
+on the 100 kHz range at ss.
 
 5. Frequency response and trim
 ==============================
 
-.. include:: datasheet_response.rst
+The bandpass's response from the 50 kOhm source to ``bp`` over the sixteen
+codes at typical is shown below, and the second figure gives f0 against the
+code at the three corners with the band of plus or minus 5% around each
+target (``make response-plots``, review/results/response/f0_codes.txt,
+extracted core).
+
+.. image:: bandpass_response.png
+   :width: 90%
+
+.. image:: f0_codes.png
+   :width: 90%
+
+Each code step moves f0 by 4.7%, so the best code lies within 2.4% of the
+target at any corner. Every crossing of supply, temperature and passive
+corner is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
+review/results/crossings, run before the DC servo). Q and the centre gain do not move with the code,
+because every MOS-C pair shares the tuning levels.
+
+The DC servo holds the preamplifier's output within 1.2 mV of ``vcm`` at tt
+and ss and within 8.7 mV at ff for a source DC from -20 to +20 mV, and Q
+stays inside 7.2 to 7.5 on the 25 kHz range and 8.0 to 9.9 on the 100 kHz
+range over that DC range (``make offset``, review/results/offset,
+schematic core). The centre gain still moves up to 9% at ss and -20 mV,
+through the preamplifier's own input pair.
 
 6. Detection
 ============
 
-.. include:: datasheet_detection.rst
+The channel model (model/gatwake_model.py) takes f0, Q and gain from block
+simulations at each corner, the trip, release and droop from the detector
+block, and the noise density from .noise, and runs the channel in time with
+seeded noise. Its f0 agrees with the transistor chain within 3% (rows
+model_f0_25k and model_f0_100k). The trip referred to the source is given
+below, half the trip plus one cycle of droop over the centre gain at the
+best code (``make sweeps``, review/results/model, block runs of commit
+d01577a, before the DC servo).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 12 12 14 14
+
+   * - Range
+     - Corner
+     - Gain
+     - Trip (mVpp)
+     - At the source (mV)
+     - Noise (uV rms)
+   * - 25 kHz
+     - tt
+     - 32.4
+     - 82.7
+     - 1.33
+     - 128
+   * - 25 kHz
+     - ss
+     - 35.4
+     - 71.8
+     - 1.05
+     - 101
+   * - 25 kHz
+     - ff
+     - 32.3
+     - 93.1
+     - 1.52
+     - 154
+   * - 100 kHz
+     - tt
+     - 34.4
+     - 87.3
+     - 1.28
+     - 225
+   * - 100 kHz
+     - ss
+     - 39.1
+     - 76.8
+     - 0.99
+     - 176
+   * - 100 kHz
+     - ff
+     - 34.0
+     - 98.2
+     - 1.47
+     - 275
+
+The threshold at ff lies above the 1.4 mV of the plan's threshold window,
+because the trip is a supply ratio and the centre gain is below the
+planned 39. A 2 mV tone still wakes at every corner. The probability of a
+wake within 40 cycles against the tone's amplitude, with the noise of the
+corner, is plotted below at the corners of the lowest and highest
+threshold (2000 trials a point). At 2 mV it is 1.000 at both; the 50%
+points lie near 1.0 to 1.1 mV at ss and 1.45 to 1.6 mV at ff.
+
+.. image:: model_wake_probability.png
+   :width: 90%
+
+No false wake occurred in 0.27 hours of enabled time with noise alone at
+the lowest threshold, which bounds the rate below 11 an hour. The
+analytic estimate from the noise and the trip is far below one an hour on
+the 25 kHz range and about 4 an hour at ss and 20 an hour at ff on the
+100 kHz range, where the trip stands only 5.3 to 5.7 sigma above the
+noise. The figure shows the rate against a scaled noise.
+
+.. image:: model_false_wake.png
+   :width: 90%
+
+A tone at three times f0 is rejected by its amplitude: the bandpass brings
+10 mV at 3 f0 down to about 0.45 mV at f0, and in the model no
+interferer up to 100 mV at 3 f0 wakes either range. Wakes come only from
+tones inside the period window, about 0.83 to 1.3 f0, as the figure shows.
+
+.. image:: model_rejection.png
+   :width: 90%
 
 7. Behaviour beyond the specification
 =====================================
 
-.. include:: datasheet_behaviour.rst
+The cases below were run on transistors beyond the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 45 20
+
+   * - Case
+     - Result
+     - Run
+   * - Supply ramp of 0.2, 1 and 5 ms with ``en`` tied to it and a 2 mV
+       tone throughout, ss
+     - wake within 25 cycles of the ramp's end; on the 5 ms ramp the
+       100 kHz range wakes before the ramp ends. The detector is acquired again
+       whenever ``det`` stays high past the window.
+     - ramp_wake, review/results/ramp_wake
+   * - Source DC stepping 65 mV at, before or after ``arm``, ss
+     - wake 23 to 28 cycles from enable
+     - ramp_wake
+   * - Source DC from -20 to +20 mV
+     - Q and f0 held; gain within 9%
+     - offset, review/results/offset
+   * - Tone of 100 mV at f0, ``en`` cycled, silence for 100 cycles
+     - wakes, clears with ``en``, wakes again; no wake in silence (before
+       the DC servo)
+     - behaviour, review/results
+   * - Source of 5 to 50 kOhm, tone 1.5 to 100 mV, 0.9 to 1.1 f0, 10 mV at
+       3 f0 beside the tone, 20 mV burst before ``arm``
+     - every completed run with at least 2 mV within 3% of f0 woke
+       (before the DC servo; not rerun since)
+     - robustness, review/results/robustness
+   * - A tone of the 25 kHz range on the 100 kHz range
+     - never wakes; ``det`` stays high past the window each period, so the
+       sequencer re-arms the detector once a period
+     - logic_bench
+
+Whole-channel transients can still stop in ngspice when Newton diverges on
+one step and every shorter retry starts from the diverged solution. The
+benches cap the step at 0.1 us, which has let every CI run complete, but a
+stimulus that the benches do not use can still stop a run.
 
 8. Layout of the core
 =====================
