@@ -468,7 +468,9 @@ now marks each ramp's end. The detector's falling edge came inside 0.35 to
 0.1 us, because 0.2 us still stopped reject_25k and the 1 mV wake runs of
 both ranges at ss, and a CI run then takes 102 to 112 core-minutes instead
 of 62. The supply ramp of startup stopped at tt and -20 C with 0.5 us steps
-and completed with 0.2 us. That is a mitigation, not a removal: the review deck
+and completed with 0.2 us; it later stopped at tt and 85 C 0.86 ms into
+the ramp with 0.2 us (clean-clone CI run of commit 95e7f75), and now also
+takes steps of at most 0.1 us. That is a mitigation, not a removal: the review deck
 operating_point stopped at ss and ff as ``pwr`` crossed about 0.5 V in a
 10 us ramp, without the sequencer, and a copy of it with only bias, tuning
 and preamplifier still stops with 0.1 us steps (scratch runs, schematic),
