@@ -138,7 +138,7 @@ The bandpass's response from the 50 kOhm source to ``bp`` over the sixteen
 codes at typical is shown below, and the second figure gives f0 against the
 code at the three corners with the band of plus or minus 5% around each
 target (``make response-plots``, review/results/response/f0_codes.txt,
-extracted core).
+schematic core).
 
 .. image:: bandpass_response.png
    :width: 90%

@@ -566,3 +566,32 @@ hour, and its analytic estimate at ff is about 20 an hour (make sweeps,
 review/results/model). The OTRA's noise on the 100 kHz range should come
 down by about 1.5 times; that was not done, and noise_budget stays open
 with these figures.
+
+45. DC servo of the preamplifier
+================================
+
+Q and the centre gain of the 100 kHz range fell steeply as ``amp`` rested
+below ``vsg``, from the source's DC or from the preamplifier's own offset
+(26 mV one sigma), and in two of 30 samples the bandpass OTRA died. A
+servo (cells/gw_servo.spice) now integrates ``amp`` against ``vsg`` on
+15 pF and steers a degenerated pair's 300 nA between the preamplifier
+OTRA's inputs, with about 2 nA in its integrator after ``arm`` and 200 nA
+more before it, so it settles before ``arm`` and leaves a high-pass corner
+of 0.26 to 1.8 kHz afterwards. Several failures were met on the way
+(scratch runs, schematic core). A weak-inversion mirror diode in its
+integrator sat 2 to 3 UT above ground and its drain term put 5.6 mV on
+``amp``; narrow stacked units cut that to 1 mV at tt, and 8 mV remain at
+ff and 85 C. The pair's sources sat too low for the integrator's output to
+rise at ff, which a long, narrow pair with its well at vdd mended. With
+150 nA the correction ran short at ss and -20 C, where the bias falls to
+0.56 times, so the pair's tail is 300 nA. A 10 um reset switch tunnelled
+12 nA through its gate in power-down at ff and 85 C, and a 2 um one costs
+3.5 nA. The fast mode's switch, driven straight from ``arm``, stopped the
+ff transient at the ``arm`` edge, and it is now driven through 0.5 MOhm
+and 1 pF. At 100 nA the fast mode left -13 mV of a 100 mV offset at
+``arm`` at ss, and 200 nA leaves -2.5 mV. Left open: the core's swing at
+f0 ripples ``va`` and ``vb``, and the input pair, which carries the
+source's DC, turns that ripple into signal current, so the centre gain
+still moves 9% at ss with 20 mV at the source (offset_gain); 1 nF of
+ideal decoupling on ``va`` and ``vb`` removed the effect in a scratch run
+and 10 pF halved it.

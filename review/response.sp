@@ -31,7 +31,7 @@ while k lt 16
   let f0k = sqrt(flo*fhi)
   echo "f0_code$&k = $&f0k"
   echo "gain_code$&k = $&gmax"
-  wrdata response_$&k.txt g
+  wrdata response_$&k g
   let k = k + 1
 end
 .endc

@@ -45,14 +45,14 @@ def figures(folder):
 
 def curve(folder, code):
     rows = []
-    for line in (folder / f"response_{code}.txt").read_text().splitlines():
+    for line in (folder / f"response_{code}").read_text().splitlines():
         fields = line.split()
         try:
             rows.append((float(fields[0]), float(fields[1])))
         except (ValueError, IndexError):
             continue
     if not rows:
-        raise RuntimeError(f"{folder}: response_{code}.txt holds no data")
+        raise RuntimeError(f"{folder}: response_{code} holds no data")
     return rows
 
 
@@ -71,7 +71,7 @@ def main():
             runs[corner, range_tag] = (command, folder, figures(folder))
 
     lines = [f"# made by python3 tools/response_plots.py at commit {commit}",
-             "# f0 in Hz at each code, whole chain from the 50 kOhm source to bp, extracted core"]
+             "# f0 in Hz at each code, whole chain from the 50 kOhm source to bp, schematic core"]
     for (corner, range_tag), (command, _, values) in runs.items():
         lines.append(f"# {command}")
         lines.append(f"{corner} {range_tag}: " + " ".join(f"{values[f'f0_code{code}']:.0f}"
