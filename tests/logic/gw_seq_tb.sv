@@ -251,6 +251,13 @@ module gw_seq_tb;
         end
     endtask
 
+    task automatic tone_to_wake(input int period_clocks, input int high_clocks);
+        clear_sequence;
+        add_tone(WAKE_PERIODS + 1, period_clocks, high_clocks);
+        play;
+        expect_wake(WAKE_PERIODS);
+    endtask
+
     task automatic end_case(input int expected_drops);
         check(arm_drops == expected_drops,
               $sformatf("arm fell %0d times, expected %0d", arm_drops, expected_drops));
@@ -512,17 +519,11 @@ module gw_seq_tb;
 
         // longest high time of a tone inside the window
         power_up("25k period 50 high 49", 1'b0);
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 50, 49);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(50, 49);
         end_case(0);
 
         power_up("100k period 12 high 11", 1'b1);
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 12, 11);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(12, 11);
         end_case(0);
 
         // det held high at and just past the longest period
@@ -544,10 +545,7 @@ module gw_seq_tb;
         check(pwr === 1'b1 && arm === 1'b0, "arm before ready");
         await_arm(pwr_rose + ready_delay_ns + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 10, 5);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(10, 5);
         end_case(0);
 
         begin_case("ready drops during settle", 1'b0);
@@ -558,10 +556,7 @@ module gw_seq_tb;
         ready_drop = 1'b0;
         await_arm($realtime + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 40, 20);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(40, 20);
         end_case(0);
 
         // range changed while counting, and during the settle time
@@ -574,10 +569,7 @@ module gw_seq_tb;
         range = 1'b1;
         await_arm($realtime + RANGE_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 10, 5);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(10, 5);
         end_case(0);
 
         // en toggled while counting: the count starts again
@@ -594,10 +586,7 @@ module gw_seq_tb;
         release_reset;
         await_arm(pwr_rose + ready_delay_ns + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 10, 5);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(10, 5);
         end_case(0);
 
         // en pulsed low for 300 ns, then wake held until en falls
@@ -617,10 +606,7 @@ module gw_seq_tb;
         check(pwr === 1'b1, "pwr not back after a short rst_n pulse");
         await_arm(pwr_rose + ready_delay_ns + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 40, 20);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(40, 20);
         wait_clocks(500);
         check(wake === 1'b1, "wake fell before en");
         to_mid_cycle;
@@ -631,10 +617,7 @@ module gw_seq_tb;
 
         // clock stopped in power-down after a wake
         power_up("clock stopped in power-down", 1'b1);
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 10, 5);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(10, 5);
         to_mid_cycle;
         rst_n    = 1'b0;
         clock_on = 1'b0;
@@ -647,10 +630,7 @@ module gw_seq_tb;
         release_reset;
         await_arm(pwr_rose + ready_delay_ns + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 10, 5);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(10, 5);
         end_case(0);
 
         // en rises before the clock restarts
@@ -668,10 +648,7 @@ module gw_seq_tb;
               $sformatf("pwr rose at %s, expected %s", us(pwr_rose), us($realtime - 3 * CLOCK_NS + RELEASE_TO_PWR)));
         await_arm(pwr_rose + ready_delay_ns + READY_TO_ARM);
         to_mid_cycle;
-        clear_sequence;
-        add_tone(WAKE_PERIODS + 1, 40, 20);
-        play;
-        expect_wake(WAKE_PERIODS);
+        tone_to_wake(40, 20);
         end_case(0);
 
         // det toggling before arm is not counted
