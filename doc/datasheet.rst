@@ -138,7 +138,7 @@ The bandpass's response from the 50 kOhm source to ``bp`` over the sixteen
 codes at typical is shown below, and the second figure gives f0 against the
 code at the three corners with the band of plus or minus 5% around each
 target (``make response-plots``, review/results/response/f0_codes.txt,
-schematic core).
+extracted core).
 
 .. image:: bandpass_response.png
    :width: 90%
@@ -149,8 +149,11 @@ schematic core).
 Each code step moves f0 by 4.7%, so the best code lies within 2.4% of the
 target at any corner. Every crossing of supply, temperature and passive
 corner is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
-review/results/crossings, run before the DC servo). Q and the centre gain do not move with the code,
-because every MOS-C pair shares the tuning levels.
+review/results/crossings, run before the DC servo). Every MOS-C pair shares the tuning levels, so the
+ideal Q and centre gain do not depend on the code. The peak gain still
+rises from about 30 to 33 over the codes on the 25 kHz range and from
+about 31 to 42 on the 100 kHz range at typical, where the OTRAs' excess
+phase raises Q more at the higher codes' f0.
 
 The DC servo holds the preamplifier's output within 1.2 mV of ``vcm`` at tt
 and ss and within 8.7 mV at ff for a source DC from -20 to +20 mV, and Q

@@ -10,6 +10,7 @@ Run from the project root after make cosim layout:
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -22,7 +23,7 @@ RESULTS = Path("review/results/response")
 
 def run(corner, range_tag):
     out = Path("build/response") / f"{corner}_{range_tag}"
-    command = ["signoff", "sim", "review/review.toml", "response", "--corner", corner,
+    command = ["signoff", "sim", "review/response.toml", "response", "--corner", corner,
                "--samples", "0", "--at", f"rng={RANGES[range_tag]}", "--out", str(out)]
     result = subprocess.run(command, capture_output=True, text=True)
     folders = sorted((out / "spec" / "response").glob(f"{corner}*"))
@@ -64,14 +65,14 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip()
     RESULTS.mkdir(parents=True, exist_ok=True)
-    runs = {}
-    for corner in CORNERS:
-        for range_tag in RANGES:
-            command, folder = run(corner, range_tag)
-            runs[corner, range_tag] = (command, folder, figures(folder))
+    # three signoff runs at a time, each one ngspice on one thread
+    cases = [(corner, range_tag) for corner in CORNERS for range_tag in RANGES]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        done = dict(zip(cases, pool.map(lambda case: run(*case), cases)))
+    runs = {case: (command, folder, figures(folder)) for case, (command, folder) in done.items()}
 
     lines = [f"# made by python3 tools/response_plots.py at commit {commit}",
-             "# f0 in Hz at each code, whole chain from the 50 kOhm source to bp, schematic core"]
+             "# f0 in Hz at each code, whole chain from the 50 kOhm source to bp, extracted core"]
     for (corner, range_tag), (command, _, values) in runs.items():
         lines.append(f"# {command}")
         lines.append(f"{corner} {range_tag}: " + " ".join(f"{values[f'f0_code{code}']:.0f}"
