@@ -127,9 +127,11 @@ devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
-Stretch rows gate nothing. The 1 mV wake rows end at the run's length of 45
-cycles where no wake came, and the Q stretch window of 9 to 11 is met only
-on the 100 kHz range at ss.
+The table comes from the clean-clone CI run of commit fe12ce7, in which
+every row was met (SIGNOFF PASS). Stretch rows gate nothing. A 1 mV tone
+woke the channel only on the 25 kHz range at ss, and the wake rows print
+the run's length of 45 cycles where no wake came; the Q stretch window of
+9 to 11 is met only on the 100 kHz range at ss.
 
 5. Frequency response and trim
 ==============================

@@ -64,8 +64,8 @@ def limit(spec):
 def cell(found):
     if not found:
         return "not run"
-    low, high = min(found), max(found)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(found):.4g}", f"{max(found):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def main(argv):
