@@ -402,7 +402,10 @@ on the extracted core.
        through the preamplifier's input the servo holds it and Q moves by
        less than 0.5% (review/results/offset, schematic, commit 45e1aa6).
        q_100k_mismatch reads 8.11 to 9.75 over CI's 12 samples (trim_100k,
-       tt, extracted core, clean-clone CI run of commit fe12ce7). The gain still moves 9% at
+       tt, extracted core, clean-clone CI run of commit fe12ce7), and the
+       project's row q_100k_ss_dc holds Q of the 100 kHz range at ss with
+       the source 20 mV below ``vcm``: 9.12 (trim_100k, extracted core,
+       scratch run before its commit). The gain still moves 9% at
        ss and -20 mV, through the preamplifier's own input pair. The
        30-sample draws with another seed are not committed
        (offset_samples).
