@@ -164,6 +164,11 @@ under review/results/model/ and a picture under doc/. The whole set takes
 about 15 minutes. These figures are the model's, not a transistor-level
 simulation's.
 
+`make response-plots` runs the whole chain's AC response at every code on
+the extracted core at tt, ss and ff (review/response.toml) and draws the
+datasheet's response and f0-against-code pictures, with f0 at every code
+under review/results/response/.
+
 `make seq-netlist` synthesises the sequencer with Yosys to the kit's
 standard cells and writes build/seq/gw_seq.spice, which the power-down bench
 puts on `vdd_dig` in place of the co-simulated model. `make flow` takes the
