@@ -174,7 +174,7 @@ seeded noise. Its f0 agrees with the transistor chain within 3% (rows
 model_f0_25k and model_f0_100k). The trip referred to the source is given
 below, half the trip plus one cycle of droop over the centre gain at the
 best code (``make sweeps``, review/results/model, block runs of commit
-d01577a, before the DC servo).
+d7e55c6, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -188,40 +188,40 @@ d01577a, before the DC servo).
      - Noise (uV rms)
    * - 25 kHz
      - tt
-     - 32.4
+     - 32.6
      - 82.7
-     - 1.33
-     - 128
+     - 1.32
+     - 131
    * - 25 kHz
      - ss
-     - 35.4
+     - 35.5
      - 71.8
-     - 1.05
-     - 101
+     - 1.04
+     - 103
    * - 25 kHz
      - ff
-     - 32.3
+     - 32.4
      - 93.1
-     - 1.52
-     - 154
+     - 1.51
+     - 158
    * - 100 kHz
      - tt
-     - 34.4
+     - 34.5
      - 87.3
      - 1.28
-     - 225
+     - 229
    * - 100 kHz
      - ss
-     - 39.1
+     - 39.2
      - 76.8
      - 0.99
-     - 176
+     - 179
    * - 100 kHz
      - ff
-     - 34.0
+     - 34.1
      - 98.2
-     - 1.47
-     - 275
+     - 1.46
+     - 273
 
 The threshold at ff lies above the 1.4 mV of the plan's threshold window,
 because the trip is a supply ratio and the centre gain is below the
@@ -237,8 +237,8 @@ points lie near 1.0 to 1.1 mV at ss and 1.45 to 1.6 mV at ff.
 No false wake occurred in 0.27 hours of enabled time with noise alone at
 the lowest threshold, which bounds the rate below 11 an hour. The
 analytic estimate from the noise and the trip is far below one an hour on
-the 25 kHz range and about 4 an hour at ss and 20 an hour at ff on the
-100 kHz range, where the trip stands only 5.3 to 5.7 sigma above the
+the 25 kHz range and about 7 an hour at ss and 19 an hour at ff on the
+100 kHz range, where the trip stands only 5.3 to 5.6 sigma above the
 noise. The figure shows the rate against a scaled noise.
 
 .. image:: model_false_wake.png
