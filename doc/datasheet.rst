@@ -127,7 +127,7 @@ devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
-The table comes from the clean-clone CI run of commit fe12ce7, in which
+The table comes from the clean-clone CI run of commit ae2ce27, in which
 every row was met (SIGNOFF PASS). Stretch rows gate nothing. A 1 mV tone
 woke the channel only on the 25 kHz range at ss, and the wake rows print
 the run's length of 45 cycles where no wake came; the Q stretch window of

@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_table.py from the sign-off run of commit fe12ce7; do not edit.
+.. Written by tools/datasheet_table.py from the sign-off run of commit ae2ce27; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -324,5 +324,12 @@
      - Hz
      - not run
      - 1.003e+05
+     - not run
+     - transistors, extracted core
+   * - Q, 100 kHz range, ss, source DC 20 mV below vcm
+     - 6 to 12
+     - 
+     - not run
+     - 9.123
      - not run
      - transistors, extracted core

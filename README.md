@@ -59,7 +59,7 @@ The pins of the IP are listed in the table below.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run
-by .ci/run on a clean clone of commit fe12ce7 with an empty HOME. gw_core is
+by .ci/run on a clean clone of commit ae2ce27 with an empty HOME. gw_core is
 drawn, and every transistor row runs on its extracted netlist (capacitance
 only) with the other blocks as schematics; signoff labels those rows "on the
 schematic" because not every block is drawn. The model rows compare the
@@ -67,11 +67,13 @@ channel model with the transistor chain, and the logic rows come from Icarus
 and the stock flow. The drawn core alone (`signoff run signoff/gw_core.toml`)
 passed DRC and LVS in that run, and each configuration caught both of its
 planted faults. Both runs ended SIGNOFF PASS, and every whole-channel
-transient completed. The run took 111.0 core-minutes, over the budget of
-100, and 16.8 minutes on 8 cores; its longest run took 362 s (reject_25k at
-ss). The items still open, which no row of the specification holds, are in
-signoff/pending. The channel's datasheet, under doc/, gives each figure at
-every corner with the run that made it.
+transient completed. The run took 98.7 core-minutes against the budget of
+100 and 15.1 minutes on 8 cores, and its longest run took 305 s (reject_25k
+at ss). The same benches took 111.0 core-minutes in the clean-clone run of
+commit fe12ce7, so the cost sits at the budget's edge. The items still
+open, which no row of the specification holds, are in signoff/pending. The
+channel's datasheet, under doc/, gives each figure at every corner with the
+run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -120,6 +122,7 @@ every corner with the run that made it.
 | gain margin, lowpass OTRA, 100 kHz range | at least 10 | 12.795 | dB | ff_1p32V_85C | 12.795 | 16.006 | met on the schematic |
 | best-code f0, 25 kHz range, ss at 1.08 V and 85 C | at least 23750, at most 26250 | 25389 | Hz | ss_1p08V_m20C temp=85 | 25389 | 25389 | met on the schematic |
 | best-code f0, 100 kHz range, ss at 1.08 V and 85 C | at least 95000, at most 105000 | 1.0026e+05 | Hz | ss_1p08V_m20C temp=85 | 1.0026e+05 | 1.0026e+05 | met on the schematic |
+| Q, 100 kHz range, ss, source DC 20 mV below vcm | at least 6, at most 12 | 9.1227 |  | ss_1p08V_m20C vin_offset=-0.02 | 9.1227 | 9.1227 | met on the schematic |
 
 ## 3. Use
 
