@@ -405,7 +405,7 @@ on the extracted core.
        tt, extracted core, clean-clone CI run of commit fe12ce7), and the
        project's row q_100k_ss_dc holds Q of the 100 kHz range at ss with
        the source 20 mV below ``vcm``: 9.12 (trim_100k, extracted core,
-       scratch run before its commit). The gain still moves 9% at
+       clean-clone CI run of commit ae2ce27). The gain still moves 9% at
        ss and -20 mV, through the preamplifier's own input pair. The
        30-sample draws with another seed are not committed
        (offset_samples).
