@@ -56,7 +56,7 @@ The pins of the IP are listed in the table below.
    * - vin
      - in
      - envelope from the front end through up to 50 kOhm, DC at ``vcm``
-       within 20 mV
+       within 10 mV (Q held to 20 mV, section 5)
    * - vcm
      - out
      - signal ground, 0.30 V, for the front end's output stage
