@@ -70,7 +70,9 @@ planted faults. Both runs ended SIGNOFF PASS, and every whole-channel
 transient completed. The run took 98.7 core-minutes against the budget of
 100 and 15.1 minutes on 8 cores, and its longest run took 305 s (reject_25k
 at ss). The same benches took 111.0 core-minutes in the clean-clone run of
-commit fe12ce7, so the cost sits at the budget's edge. The items still
+commit fe12ce7 and 103.8 in that of commit 44bb8d5, which adds only unit
+tests (SIGNOFF PASS, longest run 319 s), so the cost sits at the budget's
+edge. The items still
 open, which no row of the specification holds, are in signoff/pending. The
 channel's datasheet, under doc/, gives each figure at every corner with the
 run that made it.
