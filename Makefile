@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak offset clean
+.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak offset untrimmed clean
 
 all: cosim
 
@@ -131,17 +131,18 @@ rules:
 # Each run's printout is kept under review/results/ with the command that made
 # it, failures included.
 
-# $(call records,FOLDER,BENCH:CORNER ...,EXTRA,SAMPLES) runs each bench at its
-# corner and writes FOLDER/BENCH.CORNER.txt, whose first line is the command.
-# SAMPLES is the mismatch sample count, none when left out. JOBS caps the
-# cores of each run. signoff's summary line stops after a few dozen figures,
-# so every figure that each run's log prints is appended below it.
+# $(call records,FOLDER,BENCH:CORNER ...,EXTRA,SAMPLES,CONFIG,TAG) runs each
+# bench at its corner and writes FOLDER/BENCH.CORNER[.TAG].txt, whose first
+# line is the command. SAMPLES is the mismatch sample count, none when left
+# out, and CONFIG the configuration, review/review.toml when left out. JOBS
+# caps the cores of each run. signoff's summary line stops after a few dozen
+# figures, so every figure that each run's log prints is appended below it.
 define records
 	mkdir -p $(1)
 	@for run in $(2); do \
 	  bench=$${run%%:*}; corner=$${run##*:}; \
-	  out=$(1)/$$bench.$$corner.txt; \
-	  command="signoff sim $(REVIEW) $$bench --corner $$corner --samples $(or $(4),0)$(if $(JOBS), -j $(JOBS))$(if $(3), $(3))"; \
+	  out=$(1)/$$bench.$$corner$(if $(6),.$(6)).txt; \
+	  command="signoff sim $(or $(5),$(REVIEW)) $$bench --corner $$corner --samples $(or $(4),0)$(if $(JOBS), -j $(JOBS))$(if $(3), $(3))"; \
 	  echo "$$command" > $$out; \
 	  $$command >> $$out 2>&1 || true; \
 	  runs=$$(grep -o 'runs in [^ ]*' $$out | tail -n 1 | cut -d' ' -f3); \
@@ -217,6 +218,18 @@ OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
 offset:
 	$(call records,review/results/offset,$(OFFSET_RUNS))
 	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
+
+# Code 8 over CI's twenty mismatch samples and thirty of another draw: the
+# response at the target frequency, then the wake of every sample of both
+# draws on both ranges, on the extracted core.
+UNTRIMMED        := review/untrimmed.toml
+UNTRIMMED_WAKES  := wake_25k_untrimmed:$(TYPICAL) wake_100k_untrimmed:$(TYPICAL)
+
+untrimmed: cosim layout
+	$(call records,review/results/untrimmed,untrimmed_screen:$(TYPICAL),,20,$(UNTRIMMED),ci_draw)
+	$(call records,review/results/untrimmed,untrimmed_screen:$(TYPICAL),--seed 7,30,$(UNTRIMMED),seed7)
+	$(call records,review/results/untrimmed,$(UNTRIMMED_WAKES),,20,$(UNTRIMMED),ci_draw)
+	$(call records,review/results/untrimmed,$(UNTRIMMED_WAKES),--seed 7,30,$(UNTRIMMED),seed7)
 
 # Bandpass response and f0 over the codes at three corners, for the datasheet
 .PHONY: response-plots

@@ -26,15 +26,20 @@ xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.32u l=10u
 * on the 100 kHz range, most at ss and -20 C, and G3 is sized so that Q there
 * stays below 12 while the 25 kHz range stays above 7.
 xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.26u  l=10u
-* G4 = 2G, two units in parallel
-xg4a  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
-xg4b  lp   n1   p1   va   vb   vss  gw_mosc  w=0.77u l=10u
+* G4 = 2G, four chains of two units in parallel. Eight units against two
+* halve the pairs' part of the f0 spread at code 8.
+xg4a  lp   n1   p1   va   vb   vss  gw_mosc2 w=0.77u l=10u
+xg4b  lp   n1   p1   va   vb   vss  gw_mosc2 w=0.77u l=10u
+xg4c  lp   n1   p1   va   vb   vss  gw_mosc2 w=0.77u l=10u
+xg4d  lp   n1   p1   va   vb   vss  gw_mosc2 w=0.77u l=10u
 
 * ==============================================================================
 * Lowpass integrator (lossless, non-inverting)
 * ==============================================================================
-* G2 = G/2, two units in series; unit G = 3.14 uS at dV = 0.1 V
-xg2   bp   p2   n2   va   vb   vss  gw_mosc2 w=0.77u l=10u
+* G2 = G/2, two chains of four units in parallel; unit G = 3.14 uS at
+* dV = 0.1 V
+xg2a  bp   p2   n2   va   vb   vss  gw_mosc4 w=0.77u l=10u
+xg2b  bp   p2   n2   va   vb   vss  gw_mosc4 w=0.77u l=10u
 
 * ==============================================================================
 * Integrating capacitors
@@ -51,7 +56,7 @@ xg2   bp   p2   n2   va   vb   vss  gw_mosc2 w=0.77u l=10u
 * inputs with a pole above 100 MHz.
 xc1f1 bp   n1   cap_cmim w=31.5u l=31.5u
 xc1f2 bp   n1   cap_cmim w=31.5u l=31.5u
-xc1f3 bp   n1   cap_cmim w=29.5u l=29.5u
+xc1f3 bp   n1   cap_cmim w=27.2u l=27.2u
 xc1s1 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s2 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s3 bp   s1   cap_cmim w=31.5u l=31.5u
@@ -64,7 +69,7 @@ xc1s9 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s0 bp   s1   cap_cmim w=31.5u l=31.5u
 xc2f1 lp   n2   cap_cmim w=31.5u l=31.5u
 xc2f2 lp   n2   cap_cmim w=31.5u l=31.5u
-xc2f3 lp   n2   cap_cmim w=29.5u l=29.5u
+xc2f3 lp   n2   cap_cmim w=27.2u l=27.2u
 xc2s1 lp   s2   cap_cmim w=31.5u l=31.5u
 xc2s2 lp   s2   cap_cmim w=31.5u l=31.5u
 xc2s3 lp   s2   cap_cmim w=31.5u l=31.5u

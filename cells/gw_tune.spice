@@ -41,12 +41,12 @@ xinoff  ib      pwr     vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p
 xfsw    feed    pwr_n   vdd    vdd   sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ opens the feed in power-down
 xrfeed  feed    vrep    vss         rppd         w=0.5u   l=310u   b=0                                           $ 1.4 uA at ss and 1.08 V
 xrep    vrep    vrep    vsg    vss   sg13_lv_nmos w=1u     l=8u    ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ MOS-C unit device
-xrtie   vrep    vb      vss         rppd         w=0.5u   l=38u    b=0                                           $ 20 kOhm, room for vb to sink
+xrtie   vrep    vbs     vss         rppd         w=0.5u   l=38u    b=0                                           $ 20 kOhm, room for vb to sink
 
 * ==============================================================================
 * Tap string
 * ==============================================================================
-xr0    vb      tap0    vss         rppd         w=0.5u   l={tap8_length*0.69096} b=0                             $ dV at code 0
+xr0    vbs     tap0    vss         rppd         w=0.5u   l={tap8_length*0.69096} b=0                             $ dV at code 0
 xr1    tap0    tap1    vss         rppd         w=0.5u   l={tap8_length*0.03268} b=0
 xr2    tap1    tap2    vss         rppd         w=0.5u   l={tap8_length*0.03422} b=0
 xr3    tap2    tap3    vss         rppd         w=0.5u   l={tap8_length*0.03584} b=0
@@ -62,6 +62,12 @@ xr12   tap11   tap12   vss         rppd         w=0.5u   l={tap8_length*0.05433}
 xr13   tap12   tap13   vss         rppd         w=0.5u   l={tap8_length*0.05690} b=0
 xr14   tap13   tap14   vss         rppd         w=0.5u   l={tap8_length*0.05959} b=0
 xr15   tap14   tap15   vss         rppd         w=0.5u   l={tap8_length*0.06240} b=0
+
+* The core's pairs couple their drains' swing into both gate lines alike,
+* but va sees the string below its tap and the switches as well, so the
+* swing reached dV and, through a pair that carries DC, moved Q with the
+* source's DC. A resistor in series with vb balances the two lines.
+xrbal   vbs     vb      vss         rppd         w=0.5u   l=160u   b=0                                           $ 83 kOhm, least Q movement over tt, ss and ff
 
 * ==============================================================================
 * Tap switch
@@ -121,16 +127,24 @@ xsva1   va      code3_n c1     vdd   sg13_lv_pmos w=1u     l=0.13u ng=1 ad=0.34p
 xrra    vrep    replica_tap vss     rppd         w=0.5u   l={2*tap8_length}         b=0                         $ tap 8 voltage
 xrrb    replica_tap replica_top vss rppd         w=0.5u   l={2*tap8_length*0.38191} b=0                         $ rest of the string
 
-* replica pair, four units in series on each side
-xpa1    drain_a replica_tap pa1    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ core MOS-C length, 1/40 keeps the drains near 0.45 uA
-xpa2    pa1     replica_tap pa2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpa3    pa2     replica_tap pa3    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpa4    pa3     replica_tap vsg    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb1    drain_b vrep        pb1    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb2    pb1     vrep        pb2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb3    pb2     vrep        pb3    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpb4    pb3     vrep        vsg    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrref   drain_b vsg     vss         rppd         w=0.5u   l=1870u  b=0                                           $ sets G, code 8 centred at typical
+* replica pair, eight units in series on each side
+xpa1    drain_a replica_tap pa1    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ 1/40 as before, four times the area for matching
+xpa2    pa1     replica_tap pa2    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa3    pa2     replica_tap pa3    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa4    pa3     replica_tap pa4    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa5    pa4     replica_tap pa5    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa6    pa5     replica_tap pa6    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa7    pa6     replica_tap pa7    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpa8    pa7     replica_tap vsg    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb1    drain_b vrep        pb1    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb2    pb1     vrep        pb2    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb3    pb2     vrep        pb3    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb4    pb3     vrep        pb4    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb5    pb4     vrep        pb5    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb6    pb5     vrep        pb6    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb7    pb6     vrep        pb7    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpb8    pb7     vrep        vsg    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrref   drain_b vsg     vss         rppd         w=0.5u   l=1932u  b=0                                           $ sets G, code 8 centred at typical
 xrfa    feed    drain_a vss         rppd         w=0.5u   l=3327u  b=0                                           $ 0.45 uA, drains about 0.13 V above vsg
 xrfb    feed    drain_b vss         rppd         w=0.5u   l=3327u  b=0
 
@@ -139,29 +153,40 @@ xrfb    feed    drain_b vss         rppd         w=0.5u   l=3327u  b=0
 * wide top device keeps the output off the bottom pair's drain, which lifts
 * the output resistance and with it the servo loop gain.
 xotail  tail    ib      vdd    vdd   sg13_lv_pmos w=4u     l=4u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ half the bias current
-xoina   mirror  drain_a tail   tail  sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 32 um2 each, about 0.5 mV offset
-xoinb   servo   drain_b tail   tail  sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xomd1   mirror  mirror  md     vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u   $ top, fifty times the bottom W/L
-xomd2   md      mirror  md2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ bottom, long for matching
-xomd3   md2     mirror  vss    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xomo1   servo   mirror  mo     vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
-xomo2   mo      mirror  mo2    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xomo3   mo2     mirror  vss    vss   sg13_lv_nmos w=1u     l=10u   ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xcserv  servo   zero                cap_cmim     w=34u l=34u                                                     $ dominant pole, 1.7 pF
-xrzero  zero    vss     vss         rppd         w=0.5u   l=288.5u b=0                                           $ 150 kOhm, zero near 0.6 MHz for gain margin
+xoina   mirror  drain_a tail   tail  sg13_lv_pmos w=64u    l=8u    ng=8 ad=21.8p as=21.8p pd=128.7u ps=128.7u   $ 512 um2 each: the drains' offset counts about 30 times in f0
+xoinb   servo   drain_b tail   tail  sg13_lv_pmos w=64u    l=8u    ng=8 ad=21.8p as=21.8p pd=128.7u ps=128.7u
+xomd1   mirror  mirror  md1    vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u   $ top, fifty times the bottom W/L
+xomd2   md1     mirror  md2    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u    $ bottom, 1/20 in six units for matching
+xomd3   md2     mirror  md3    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomd4   md3     mirror  md4    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomd5   md4     mirror  md5    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomd6   md5     mirror  md6    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomd7   md6     mirror  vss    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo1   servo   mirror  mo1    vss   sg13_lv_nmos w=10u    l=4u    ng=1 ad=3.4p  as=3.4p  pd=20.68u ps=20.68u
+xomo2   mo1     mirror  mo2    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo3   mo2     mirror  mo3    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo4   mo3     mirror  mo4    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo5   mo4     mirror  mo5    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo6   mo5     mirror  mo6    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xomo7   mo6     mirror  vss    vss   sg13_lv_nmos w=3u     l=10u   ng=1 ad=1.02p as=1.02p pd=6.68u  ps=6.68u
+xcserv  servo   zero                cap_cmim     w=80u l=80u                                                     $ dominant pole, 9.6 pF, below the poles of the replica tap and the drains
+xrzero  zero    vss     vss         rppd         w=0.5u   l=288.5u b=0                                           $ 150 kOhm, zero near 150 kHz for gain margin
 xsvoff  servo   pwr_n   vss    vss   sg13_lv_nmos w=0.3u   l=2u    ng=1 ad=0.1p  as=0.1p  pd=1.28u ps=1.28u     $ long, leaks little at ff
 
 * string sources
 xcs1    string_gate servo cs   vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ long, matched to the copy on vb
 xcs2    cs      servo   vss    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsdio   string_gate string_gate vdd vdd sg13_lv_pmos w=4u l=8u     ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ one unit, half the string current
-xstra   tap15   string_gate vdd    vdd   sg13_lv_pmos w=4u     l=8u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ two units, 1 uA at typical
-xstrb   tap15   string_gate vdd    vdd   sg13_lv_pmos w=4u     l=8u    ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xstrr   replica_top string_gate vdd vdd sg13_lv_pmos w=4u l=8u     ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ one unit
+xstra1  stra    string_gate vdd    vdd   sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ two units, 1 uA at typical
+xstra2  tap15   string_gate stra   vdd   sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ each unit two devices in series, four times the diode's area: the ratio sets dV
+xstrb1  strb    string_gate vdd    vdd   sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xstrb2  tap15   string_gate strb   vdd   sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xstrr1  strr    string_gate vdd    vdd   sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ one unit
+xstrr2  replica_top string_gate strr vdd sg13_lv_pmos w=8u     l=8u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsgoff  string_gate pwr vdd    vdd   sg13_lv_pmos w=0.5u   l=0.5u  ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * copy of the main string current
-xsk1    vb      servo   sk     vss   sg13_lv_nmos w=4u     l=10u   ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ twice xcs, the main string
+xsk1    vbs     servo   sk     vss   sg13_lv_nmos w=4u     l=10u   ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ twice xcs, the main string
 xsk2    sk      servo   vss    vss   sg13_lv_nmos w=4u     l=10u   ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * latch guard

@@ -149,7 +149,12 @@ extracted core).
    :width: 90%
 
 Each code step moves f0 by 4.7%, so the best code lies within 2.4% of the
-target at any corner. Every crossing of supply, temperature and passive
+target at any corner. Untrimmed, code 8 puts f0 at 24.97 and 100.0 kHz at
+typical, and mismatch spreads it 1.7% one sigma over CI's twenty samples
+and 1.3% over thirty of a second draw. The gain at the target then keeps
+at least 0.86 of the peak, against the 0.7 that a 2 mV tone needs while
+the trip referred to the source stays under 1.4 mV (``make untrimmed``,
+review/results/untrimmed, extracted core). Every crossing of supply, temperature and passive
 corner is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
 review/results/crossings, run before the DC servo). Every MOS-C pair shares the tuning levels, so the
 ideal Q and centre gain do not depend on the code. The peak gain still
@@ -299,8 +304,10 @@ stimulus that the benches do not use can still stop a run.
 =====================
 
 The Tow-Thomas core is drawn from the kit's PCells by layout/gw_core.py.
-Each MOS-C pair is interdigitated with dummies, and the pairs that set Q
-and gain share common-centroid groups. The 26 unit capacitors of both
+Each MOS-C pair is interdigitated with dummies. G2 and G4, which set f0,
+are built from unit devices in series chains, each in a row of its own
+whose chains put their two sides in ABBA order, and G1 and G3, which set
+gain and Q, share a common-centroid group. The 26 unit capacitors of both
 integrators form one common-centroid array with a ring of dummies, and the
 OTRAs' input devices, sinks and mirrors are matched pairs. The figure shows
 the drawn core (``make layout``).

@@ -595,3 +595,61 @@ source's DC, turns that ripple into signal current, so the centre gain
 still moves 9% at ss with 20 mV at the source (offset_gain); 1 nF of
 ideal decoupling on ``va`` and ``vb`` removed the effect in a scratch run
 and 10 pF halved it.
+
+46. Untrimmed f0 spread against the detection margin
+====================================================
+
+One mismatch sample of a 20-sample draw at typical never woke untrimmed on
+either range. Its f0 at code 8 stood 7.5% above nominal, and at Q of 8 to
+10 that halved the gain at the target frequency, so a 2 mV tone stayed
+under the trip although Q and the centre gain were normal. The bench
+untrimmed_screen now screens CI's first twenty samples by AC at code 8 and
+holds the gain at the target to 0.7 of the peak, the share that a 2 mV tone
+needs while the trip referred to the source stays inside its window of
+1.4 mV. On the cells of commit 4b789d1 it read 0.65 on the 25 kHz range
+and 0.74 on the 100 kHz range, with f0 at code 8 spread 2.9% one sigma and
+centred 2.2% above 25 kHz (untrimmed_screen, tt, extracted core, scratch
+run).
+
+Runs of the same samples with the kit's mismatch on one group of devices
+at a time (``mm_ok=0`` on the rest, schematic core, scratch runs) gave
+2.1% for the tuning servo's amplifier, 1.5% for the core's MOS-C pairs,
+0.9% for the replica pair, 0.8% for the core's OTRAs and 0.6% for the
+string sources. The servo compares the replica pair's drains, which sit
+0.13 V above ``vsg``, and each device of the pair conducts about three
+times G, so an offset between the drains counts about 30 times in f0 per
+volt: 1 mV is 3%. The amplifier's input pair went from 32 to 512 um2 a
+device and its mirror from 20 to 180 um2, the replica pair from four units
+of 1 by 10 um to eight of 2 by 10 um, and each string source unit is two
+8 by 8 um devices in series. G2 and G4 are now eight units of 0.77 by
+10 um each instead of two (two chains of four, four chains of two), drawn
+in ABBA rows of their own.
+
+Three failures followed. The larger gates put poles near 400 kHz on the
+replica tap and the drains, and the servo loop's phase margin fell to 8
+degrees at typical with its 1.7 pF. The dominant capacitor is 9.6 pF, and
+the loop has 64 to 78 degrees of phase margin and 12 to 23 dB of gain
+margin at tt, ss and ff and at ss and ff with 1.08 V and 85 C (scratch AC
+runs, loop opened at the string sources' gates). The tuning therefore
+settles in 14 to 24 us rather than 6 to 7 us (settle), against 30 us.
+Second, the larger pairs couple four times more of the core's swing into
+``va`` and ``vb``, and ``va`` also sees the string below its tap and the
+switches, so the ripple reached dV and, through pairs that carry DC, Q of
+the 100 kHz range fell from 10.8 to 8.0 at ss with the source 20 mV below
+``vcm`` (trim_100k, scratch run). A resistor of 83 kOhm in series with
+``vb`` balances the two lines, and Q then moves by -9 to +9% at ss, 3% at
+tt and -5 to +7% at ff for the source's DC of -20 to +20 mV (trim_100k
+with ``--at vin_offset``, extracted core, scratch runs). A copy of the
+string and switches in place of the resistor, which follows the code,
+balanced no better at tt and ff and its operating point failed at ss,
+so it was dropped. Third, the extracted core put the
+ranges 3% away from 4:1 and code 8 at 25.49 and 98.97 kHz, so the cut
+fixed unit went from 29.5 to 27.2 um and the reference resistor from 1870
+to 1932 um, which puts code 8 at 24.97 and 100.0 kHz at typical.
+
+Over CI's draw f0 at code 8 now spreads 1.7% one sigma and the lowest
+ratio is 0.88 and 0.86 on the two ranges, and every sample wakes untrimmed
+in 17.96 to 18.19 cycles on the 25 kHz range and 22.95 to 27.25 cycles on
+the 100 kHz range. Over a second draw of 30 samples (seed 7) f0 spreads
+1.3% and the lowest ratio is 0.90 and 0.89 (``make untrimmed``,
+review/results/untrimmed, extracted core).

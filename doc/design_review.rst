@@ -472,3 +472,25 @@ on the extracted core.
        holds both plates at ``vsg`` in power-down; no tie was added on
        ``hold``, the virtual grounds or the MOS-C gates. The rest is open
        with W4.
+
+6. Findings on the signed-off build
+===================================
+
+Runs beyond the benches' own, after sign-off, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Run
+     - Outcome
+   * - S1
+     - high
+     - A mismatch sample at tt never woke untrimmed; f0 at code 8 stood
+       7.5% high.
+     - untrimmed_screen (CI); ``make untrimmed``.
+     - Tuning servo and pairs enlarged, code 8 centred; lowest gain ratio
+       0.86 (design note 46).

@@ -54,7 +54,7 @@ OTRA_CC      = 18.2
 OTRA_CCM     = 8.0
 
 CAP_UNIT     = 31.5
-CAP_CUT      = 29.5
+CAP_CUT      = 27.2
 FINGER_MAX   = 8.0       # widest finger before a device is split into fingers
 
 # ==============================================================================
@@ -353,18 +353,29 @@ def mosc(w, d, g, s):
     return Device("n", w, MOSC_L, d, g, s)
 
 
-# G2 and the two G4 pairs share one centroid. G1 and G3 share the next one,
+def chains(name, count, units, width, drain, source_a, source_b):
+    """Pairs of series chains in ABBA order, so that every chain's a and b
+    sides share one centroid."""
+    devices = []
+    for chain in "abcd"[:count]:
+        def node(side, index):
+            if index == 0:
+                return drain
+            if index == units:
+                return source_a if side == "a" else source_b
+            return f"{name}{chain}.{side}{index}"
+        a_side = [mosc(width, node("a", k), "va", node("a", k + 1)) for k in range(units)]
+        b_side = [mosc(width, node("b", k), "vb", node("b", k + 1)) for k in range(units)]
+        for k in range(0, units, 2):
+            devices += [a_side[k], b_side[k]] + [b_side[k + 1], a_side[k + 1]][:units - k]
+    return [dummy("n", width, MOSC_L)] + devices + [dummy("n", width, MOSC_L)]
+
+
+# G2 is two chains of four units and G4 four chains of two, each in a row of
+# its own with both rows centred alike. G1 and G3 share the next centroid,
 # which a three-unit chain reaches only with a dummy at the centre.
-gain_group = [dummy("n", G4_W, MOSC_L),
-              mosc(G2_W, "bp", "va", "xg2.a1"),
-              mosc(G4_W, "lp", "va", "n1"),
-              mosc(G4_W, "lp", "vb", "p1"),
-              mosc(G2_W, "bp", "vb", "xg2.b1"),
-              mosc(G2_W, "xg2.b1", "vb", "n2"),
-              mosc(G4_W, "lp", "vb", "p1"),
-              mosc(G4_W, "lp", "va", "n1"),
-              mosc(G2_W, "xg2.a1", "va", "p2"),
-              dummy("n", G4_W, MOSC_L)]
+g2_group = chains("xg2", 2, 4, G2_W, "bp", "p2", "n2")
+g4_group = chains("xg4", 4, 2, G4_W, "lp", "n1", "p1")
 
 q_group = [dummy("n", G3_W, MOSC_L),
            mosc(G3_W, "bp", "va", "xg3.a1"),
@@ -391,7 +402,7 @@ TRACK_ORDER = {"range_n": ["n1", "vss", "s1", "vsg", "s2", "rangeb", "n2"]}
 
 inverter_row = [Device("p", INV_P_W, INV_L, "rangeb", "range", "vdd")]
 
-ROWS = ([("mosc_gain", "n", gain_group), ("mosc_q", "n", q_group),
+ROWS = ([("mosc_g2", "n", g2_group), ("mosc_g4", "n", g4_group), ("mosc_q", "n", q_group),
          ("range_n", "n", range_row), ("range_p", "p", inverter_row)]
         + [(f"xo1.{index}", kind, row) for index, (kind, row)
            in enumerate(otra("xo1", "p1", "n1", "bp", "ib_bp"))]
