@@ -20,12 +20,12 @@ xo2   vdd  vss  p2   n2   lp   ib_lp vsg vcg pwr gw_otra
 * ==============================================================================
 * Bandpass integrator (lossy, inverting from lp)
 * ==============================================================================
-* G1c = 25 G3 = 9.4 uS, centre gain 25, widened with G3
-xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.32u l=10u
-* G3 about G/9, three thirds of a unit in series. The OTRAs' lag raises Q
-* on the 100 kHz range, most at ss and -20 C, and G3 is sized so that Q there
-* stays below 12 while the 25 kHz range stays above 7.
-xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.26u  l=10u
+* G1c = 25 G3 = 10.5 uS, centre gain 25, widened with G3
+xg1   in   p1   n1   va   vb   vss  gw_mosc  w=2.59u l=10u
+* G3 about G/8, three thirds of a unit in series. The OTRAs' lag raises Q
+* on the 100 kHz range, most at ss, and G3 is sized so that Q there stays
+* below 12 at 1.08 V and 85 C too while the 25 kHz range stays above 6.5.
+xg3   bp   n1   p1   va   vb   vss  gw_mosc3 w=0.29u  l=10u
 * G4 = 2G, four chains of two units in parallel. Eight units against two
 * halve the pairs' part of the f0 spread at code 8.
 xg4a  lp   n1   p1   va   vb   vss  gw_mosc2 w=0.77u l=10u
@@ -45,10 +45,10 @@ xg2b  bp   p2   n2   va   vb   vss  gw_mosc4 w=0.77u l=10u
 * Integrating capacitors
 * ==============================================================================
 * C + Cp = 5 pF on the 100 kHz range, plus 15 pF switched on the 25 kHz
-* range, in units of 1.5 pF. Cp came out at 0.69 pF (Cc and the OTRA's own
-* strays, from the two ranges' f0 ratio in trim_*), so one fixed unit is cut
-* to 1.31 pF to keep the ranges exactly 4:1. Switches sit on the
-* virtual-ground side, where the voltage is constant.
+* range, in units of 1.5 pF. Cc, the OTRA's own strays and the drawn core's
+* wiring add about 1.5 pF to the fixed part, so one fixed unit is cut to
+* 0.55 pF to keep the ranges 4:1 on the extracted core (untrimmed_screen).
+* Switches sit on the virtual-ground side, where the voltage is constant.
 * Top plates face the outputs. The kit's MIM model puts 55 mOhm in series
 * with the top plate, and on the virtual grounds that node made Newton fail
 * on the extracted channel's operating point at ss and -20 C. The bottom
@@ -56,7 +56,7 @@ xg2b  bp   p2   n2   va   vb   vss  gw_mosc4 w=0.77u l=10u
 * inputs with a pole above 100 MHz.
 xc1f1 bp   n1   cap_cmim w=31.5u l=31.5u
 xc1f2 bp   n1   cap_cmim w=31.5u l=31.5u
-xc1f3 bp   n1   cap_cmim w=27.2u l=27.2u
+xc1f3 bp   n1   cap_cmim w=19.1u l=19.1u
 xc1s1 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s2 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s3 bp   s1   cap_cmim w=31.5u l=31.5u
@@ -69,7 +69,7 @@ xc1s9 bp   s1   cap_cmim w=31.5u l=31.5u
 xc1s0 bp   s1   cap_cmim w=31.5u l=31.5u
 xc2f1 lp   n2   cap_cmim w=31.5u l=31.5u
 xc2f2 lp   n2   cap_cmim w=31.5u l=31.5u
-xc2f3 lp   n2   cap_cmim w=27.2u l=27.2u
+xc2f3 lp   n2   cap_cmim w=19.1u l=19.1u
 xc2s1 lp   s2   cap_cmim w=31.5u l=31.5u
 xc2s2 lp   s2   cap_cmim w=31.5u l=31.5u
 xc2s3 lp   s2   cap_cmim w=31.5u l=31.5u

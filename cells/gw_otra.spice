@@ -5,11 +5,15 @@
 * the differential input resistance, and a common-mode loop on the sink gates
 * holds the mean of the two inputs at vsg.
 
-.subckt gw_otra vdd vss inp inn out ib vsg vcg pwr cw=18.2u rzl=6u ibr=4 lcg=2u wo1=8u wsf=6u
+.subckt gw_otra vdd vss inp inn out ib vsg vcg pwr cw=24u rzl=20u ibr=4 lcg=2u wo1=8u wsf=6u
 
-* Input branches carry ibr uA each, set by vcg through the common-gate pair.
+* Input branches are sized for ibr uA each, set by vcg through the
+* common-gate pair; the 8 um fingers carry about 0.6 of it at typical.
 .param wcg = {4u*ibr*lcg/2u}
 .param wsk = {2u*ibr}
+* fingers of at most 8 um, as the core is drawn; a 16 um finger moved f0
+* of the 100 kHz range 4% through its width dependence
+.param ncg = {ceil(wcg/8e-6 - 1e-3)}
 
 * ==============================================================================
 * Bias
@@ -29,14 +33,14 @@ xfoot foot pwr   vss  vss  sg13_lv_nmos w=10u   l=0.13u ng=2 ad=1.7p  as=3.4p  p
 * Input stage
 * ==============================================================================
 * common gate, weak inversion at 4 uA: 1/gm about 12 kOhm sets Rin Cc
-xcgp  xp   vcg  inp  vss  sg13_lv_nmos w={wcg} l={lcg} ng=1 ad={wcg*0.34u} as={wcg*0.34u} pd={2*wcg+0.68u} ps={2*wcg+0.68u}
-xcgn  z    vcg  inn  vss  sg13_lv_nmos w={wcg} l={lcg} ng=1 ad={wcg*0.34u} as={wcg*0.34u} pd={2*wcg+0.68u} ps={2*wcg+0.68u}
+xcgp  xp   vcg  inp  vss  sg13_lv_nmos w={wcg} l={lcg} ng={ncg} ad={wcg*0.34u} as={wcg*0.34u} pd={2*wcg+0.68u} ps={2*wcg+0.68u}
+xcgn  z    vcg  inn  vss  sg13_lv_nmos w={wcg} l={lcg} ng={ncg} ad={wcg*0.34u} as={wcg*0.34u} pd={2*wcg+0.68u} ps={2*wcg+0.68u}
 * sinks, long for matching and low gm, at the density of the diode xcd
 xskp  inp  vsk  foot vss  sg13_lv_nmos w={wsk} l=10u ng=1 ad={wsk*0.34u} as={wsk*0.34u} pd={2*wsk+0.68u} ps={2*wsk+0.68u}
 xskn  inn  vsk  foot vss  sg13_lv_nmos w={wsk} l=10u ng=1 ad={wsk*0.34u} as={wsk*0.34u} pd={2*wsk+0.68u} ps={2*wsk+0.68u}
 * pmos mirror, low VSG to leave the common-gate drain 0.2 V at ss
-xldp  xp   xp   vdd  vdd  sg13_lv_pmos w=32u  l=8u   ng=1 ad=10.9p as=10.9p pd=64.7u  ps=64.7u
-xldn  z    xp   vdd  vdd  sg13_lv_pmos w=32u  l=8u   ng=1 ad=10.9p as=10.9p pd=64.7u  ps=64.7u
+xldp  xp   xp   vdd  vdd  sg13_lv_pmos w=32u  l=8u   ng=4 ad=10.9p as=10.9p pd=64.7u  ps=64.7u
+xldn  z    xp   vdd  vdd  sg13_lv_pmos w=32u  l=8u   ng=4 ad=10.9p as=10.9p pd=64.7u  ps=64.7u
 
 * ==============================================================================
 * Common-mode loop
@@ -61,11 +65,12 @@ xccm  vsk  vss  cap_cmim w=8u l=8u
 xpo   o1   z    vdd  vdd  sg13_lv_pmos w=8u   l=1u   ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xno1  o1   nb   foot vss  sg13_lv_nmos w={wo1} l=4u  ng=1 ad={wo1*0.34u} as={wo1*0.34u} pd={2*wo1+0.68u} ps={2*wo1+0.68u}
 * follower, weak inversion, about 5 uA at wsf = 6 um
-xsf   vdd  o1   out  vss  sg13_lv_nmos w=16u  l=1u   ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xsf   vdd  o1   out  vss  sg13_lv_nmos w=16u  l=1u   ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xno2  out  nb   foot vss  sg13_lv_nmos w={wsf} l=4u  ng=1 ad={wsf*0.34u} as={wsf*0.34u} pd={2*wsf+0.68u} ps={2*wsf+0.68u}
-* Miller capacitor in cap_cmim so Cp follows the cap corner, 0.5 pF at the
-* default cw. The nulling resistor, about 3.2 kOhm at the default rzl, gives
-* the core loops about 3 degrees more phase margin at ff than 2 kOhm did.
+* Miller capacitor in cap_cmim so Cp follows the cap corner, 0.9 pF at the
+* default cw. The drawn core's wiring on the virtual grounds puts a pole near
+* the loops' crossover, so the core needs this Cc and a nulling resistor of
+* about 10 kOhm at the default rzl, whose zero lies near the crossover.
 xrz   zc   z    vss  rppd w=0.5u l={rzl}
 xcc   out  zc   cap_cmim w={cw} l={cw}
 

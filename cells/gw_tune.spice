@@ -144,7 +144,7 @@ xpb5    pb4     vrep        pb5    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0
 xpb6    pb5     vrep        pb6    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpb7    pb6     vrep        pb7    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpb8    pb7     vrep        vsg    vss   sg13_lv_nmos w=2u     l=10u   ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrref   drain_b vsg     vss         rppd         w=0.5u   l=1932u  b=0                                           $ sets G, code 8 centred at typical
+xrref   drain_b vsg     vss         rppd         w=0.5u   l=1928u  b=0                                           $ sets G, code 8 centred at typical
 xrfa    feed    drain_a vss         rppd         w=0.5u   l=3327u  b=0                                           $ 0.45 uA, drains about 0.13 V above vsg
 xrfb    feed    drain_b vss         rppd         w=0.5u   l=3327u  b=0
 
@@ -208,7 +208,7 @@ xltpull servo   sense   vsg    vss   sg13_lv_nmos w=0.3u   l=5u    ng=1 ad=0.1p 
 * it falls by a third at ss and -20 C, where the MOS-C common-mode current
 * rises.
 xcg1    vcg     ib      vdd    vdd   sg13_lv_pmos w=8u     l=4u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ 1 uA
-xcgd    vcg     vcg     vsg    vss   sg13_lv_nmos w=8u     l=2u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ half the OTRA common-gate device at a quarter of its current, because its drain sits 0.2 V lower
+xcgd    vcg     vcg     vsg    vss   sg13_lv_nmos w=8u     l=2u    ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ one finger of the OTRA common-gate device, whose drain sits 0.2 V higher
 
 * ==============================================================================
 * Wire loads

@@ -653,3 +653,44 @@ in 17.96 to 18.19 cycles on the 25 kHz range and 22.95 to 27.25 cycles on
 the 100 kHz range. Over a second draw of 30 samples (seed 7) f0 spreads
 1.3% and the lowest ratio is 0.90 and 0.89 (``make untrimmed``,
 review/results/untrimmed, extracted core).
+
+47. Core loop margins on the drawn core
+=======================================
+
+The loops bench built the core from its schematic, so the drawn core's
+wiring never reached the phase margins. The bench now opens each OTRA's
+output inside the netlist that signoff simulates, the extraction where the
+core is drawn, with the OTRA's own devices and wiring on the driving side
+and everything else on the load side. On the cells of commit f86a152 it
+read 37.1 and 41.5 degrees for the lowpass and bandpass OTRAs of the
+25 kHz range at tt and 27.0 and 28.6 degrees at ff, with 8.4 dB of gain
+margin there, against 60 to 62 degrees on the schematic (loops, extracted
+core, scratch runs). The virtual grounds carry 170 to 380 fF of wiring and,
+on the 25 kHz range, the bank nodes about 370 fF more, so the common-gate
+input resistance puts a pole near the crossover of 13 to 18 MHz.
+
+Runs on the extracted core at tt and ff (scratch) showed that more branch
+current raises the crossover and loses margin at ff, that the nulling
+resistor helps up to about 10 kOhm, and that a larger Miller capacitor
+helps most. Cc went from 0.5 to 0.86 pF (24 um) and the nulling resistor
+from 3.2 to 10.4 kOhm, which gives every core loop 57.8 degrees or more and
+14.4 dB or more at tt, ss and ff (loops, extracted core). The larger Cc
+raised Q of the 100 kHz range at ss from 10.3 to 11.8, so G3 went from
+0.26 to 0.29 um with G1 from 2.32 to 2.59 um to hold the centre gain, and
+Q now reads 8.2 to 9.8 there and 6.8 to 7.2 on the 25 kHz range (trim_*).
+The larger Cc also moved the ranges off 4:1, and the cut unit went from
+27.2 to 19.1 um and the reference resistor to 1928 um.
+
+The channel model then missed its agreement on the 100 kHz range, 3.1% at
+tt and 4.8% at ss. The core block alone agreed with the chain, and a core
+whose passives came from the extraction and whose OTRAs came from the
+schematic gave the schematic's f0, so the drawn OTRA differed from its
+schematic: the schematic's common-gate devices were single 16 um fingers
+and its mirrors 32 um ones, while the layout draws 8 um fingers, and the
+width dependence of the kit's model moved f0 by 4% at ss. The schematic now
+gives every wide device the drawn fingers, and the model lies within 0.6%
+of the chain at the three corners (model). The model's 100 kHz integrator
+stages also carry the idle bank with its tie, as the core does. The same
+finding shows that the drawn core's input branches carry about 2.5 uA at
+tt, 1.35 uA at ss and 4.3 uA at ff rather than the 4 uA planned at
+typical (operating point of the core block, extracted, scratch runs).

@@ -494,3 +494,10 @@ Runs beyond the benches' own, after sign-off, found the cases below.
      - untrimmed_screen (CI); ``make untrimmed``.
      - Tuning servo and pairs enlarged, code 8 centred; lowest gain ratio
        0.86 (design note 46).
+   * - S2
+     - high
+     - Core OTRA loops kept 27 to 41 degrees on the extracted core; loops
+       measured the schematic.
+     - loops, opened inside the extraction (CI).
+     - Cc and nulling resistor raised, G3 and G1 widened; at least 57.8
+       degrees (design note 47).

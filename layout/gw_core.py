@@ -18,9 +18,9 @@ PNG_PATH = "doc/gw_core_layout.png"
 # ==============================================================================
 
 MOSC_L       = 10.0
-G1_W         = 2.32      # drawn as two parallel halves
+G1_W         = 2.59      # drawn as two parallel halves
 G2_W         = 0.77
-G3_W         = 0.26
+G3_W         = 0.29
 G4_W         = 0.77
 
 SWITCH_W     = 10.0
@@ -46,15 +46,15 @@ OTRA_SIZES = {
     "follower":  (16.0, 1.0),
     "follow_n":  (6.0, 4.0),
 }
-OTRA_RZ_L    = 6.0
+OTRA_RZ_L    = 20.0
 OTRA_RZ_W    = 0.5
 OTRA_DAMP_L  = 4.0
 OTRA_DAMP_W  = 0.5
-OTRA_CC      = 18.2
+OTRA_CC      = 24.0
 OTRA_CCM     = 8.0
 
 CAP_UNIT     = 31.5
-CAP_CUT      = 27.2
+CAP_CUT      = 19.1
 FINGER_MAX   = 8.0       # widest finger before a device is split into fingers
 
 # ==============================================================================

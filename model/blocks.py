@@ -17,6 +17,7 @@ DC_PATH_HENRY = 1e3
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 INSTANCE = re.compile(r"^x(\w+)\s+(.*?)\s+(gw_mosc\d*)\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
+BANK_DEVICE = re.compile(r"^x(sw|tie)1\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_nmos\s.*)$", re.IGNORECASE)
 CAPACITOR = re.compile(r"^xc([12])([fs])\w*\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", re.IGNORECASE)
 
 
@@ -81,14 +82,18 @@ def pair_sizes(cell_file):
 
 
 def bank_sizes(cell_file):
-    """Capacitor units of the first integrator: fixed and switched (w, l)."""
+    """Capacitor units of the first integrator, fixed and switched (w, l),
+    and the model and sizes of its range switch and of the idle bank's tie."""
     bank = {"f": [], "s": []}
     for line in Path(cell_file).read_text().splitlines():
         match = CAPACITOR.match(line.strip())
         if match and match.group(1) == "1":
             bank[match.group(2)].append((match.group(3), match.group(4)))
-    if not bank["f"] or not bank["s"]:
-        raise SimulationError(f"no capacitor bank found in {cell_file}")
+        match = BANK_DEVICE.match(line.strip())
+        if match:
+            bank["switch" if match.group(1).lower() == "sw" else "tie"] = match.group(2)
+    if not bank["f"] or not bank["s"] or "switch" not in bank or "tie" not in bank:
+        raise SimulationError(f"no capacitor bank, range switch or tie found in {cell_file}")
     return bank
 
 
@@ -128,10 +133,11 @@ GROUNDS = {"vss", "vdd", "vsg", "va", "vb", "vcg", "in", "pwr", "range", "ib_bp"
 
 def stage_wiring(capacitors, stage, name, range_tag):
     """Wire capacitors of the extracted core that touch a stage's nets, on
-    that stage's nodes."""
+    that stage's nodes. On the 100 kHz range the idle bank's node is a node
+    of its own, s."""
     nets = dict(STAGE_NETS[stage])
     if range_tag != "25k":
-        nets.pop(f"xnet_s{1 if stage == 'bp4' else 2}")
+        nets[f"xnet_s{1 if stage == 'bp4' else 2}"] = "s"
     lines = []
     for index, (first, second, farad) in enumerate(capacitors):
         ends = []
@@ -235,14 +241,20 @@ def integrator_deck(bank, pairs, code, frequencies, capacitors=()):
                                 ("g3", "o", "n", "i"), ("g2", "o", "vg", "vg"))),
               "lp2": ("ib_lp", (("g2", "d", "i", "n"), ("g4", "o", "vg", "vg")))}
     for tag in frequencies:
-        units = bank["f"] + bank["s"] if tag == "25k" else bank["f"]
         for stage, (bias, connections) in stages.items():
             name = f"{stage}_{tag}"
             lines.append(f"xo{name} vdd 0 i{name} n{name} o{name} {bias} vsg vcg pwr gw_otra")
             lines.append(f"rf{name} o{name} f{name} {DC_PATH_OHM:g}")
             lines.append(f"lf{name} f{name} n{name} {DC_PATH_HENRY:g}")
-            for index, (width, length) in enumerate(units):
-                lines.append(f"xc{name}_{index} o{name} n{name} cap_cmim w={width} l={length}")
+            # the idle bank follows the output through its weak tie to vsg
+            bank_node = f"n{name}" if tag == "25k" else f"s{name}"
+            for index, (width, length) in enumerate(bank["f"]):
+                lines.append(f"xc{name}_f{index} o{name} n{name} cap_cmim w={width} l={length}")
+            for index, (width, length) in enumerate(bank["s"]):
+                lines.append(f"xc{name}_s{index} o{name} {bank_node} cap_cmim w={width} l={length}")
+            if tag != "25k":
+                lines.append(f"xsw{name} s{name} 0 n{name} 0 {bank['switch']}")
+                lines.append(f"xtie{name} s{name} vdd vg 0 {bank['tie']}")
             lines += stage_wiring(capacitors, stage, name, tag)
             for pair, drain, plus, minus in connections:
                 nodes = [node if node in ("vg", "d") else f"{node}{name}" for node in (drain, plus, minus)]
