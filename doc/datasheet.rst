@@ -12,7 +12,8 @@ operational transresistance amplifiers (OTRAs), compares the tone's
 peak-to-peak swing with a threshold, and asserts ``wake`` once sixteen tone
 periods in a row fall inside the period window of the selected range. It
 runs from one 1.2 V supply (1.08 to 1.32 V) from -20 to 85 C on sg13_lv
-devices, draws under 100 uW while enabled and under 200 nA in power-down.
+devices, draws 96 uW while enabled at typical, more at the fast corner,
+and under 200 nA in power-down.
 
 Two ranges are offered, centred at 25 kHz and 100 kHz, with a 4-bit trim
 code that moves f0 in 4.7% steps from 0.70 to 1.40 times its untrimmed
@@ -52,7 +53,9 @@ The pins of the IP are listed in the table below.
    * - code[3:0]
      - in
      - f0 trim; code 8 is the untrimmed value, centred at typical; static
-       while ``en`` is high
+       while ``en`` is high; chosen at the supply and temperature of use; a
+       code chosen at 1.2 V and 27 C fails to wake the 100 kHz range at ss,
+       1.08 V and 85 C
    * - vin
      - in
      - envelope from the front end through up to 50 kOhm, DC at ``vcm``
@@ -149,7 +152,12 @@ extracted core).
    :width: 90%
 
 Each code step moves f0 by 4.7%, so the best code lies within 2.4% of the
-target at any corner. Untrimmed, code 8 puts f0 at 24.97 and 100.0 kHz at
+target at any corner. The code must be chosen at the supply and temperature
+of use. On ss with its own passives the 100 kHz range is best at code 12 at
+1.2 V and 27 C and at code 9 at 1.08 V and 85 C, and with code 12 held at
+1.08 V and 85 C a 2 mV tone at 100 kHz did not wake the channel within 45
+cycles (trim_100k and wake_100k_untrimmed at ss with ``--at``, runs of
+commit 32cc2b4). Untrimmed, code 8 puts f0 at 24.97 and 100.0 kHz at
 typical, and mismatch spreads it 1.7% one sigma over CI's twenty samples
 and 1.3% over thirty of a second draw. The gain at the target then keeps
 at least 0.86 of the peak, against the 0.7 that a 2 mV tone needs while
@@ -179,7 +187,9 @@ seeded noise. Its f0 agrees with the transistor chain within 3% (rows
 model_f0_25k and model_f0_100k). The trip referred to the source is given
 below, half the trip plus one cycle of droop over the centre gain at the
 best code (``make sweeps``, review/results/model, block runs of commit
-d7e55c6, extracted core).
+d7e55c6, extracted core). The trips are those of the detector alone, biased
+at 1 uA; at ss the bias block gives less current and the 100 kHz trip is
+higher.
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +285,9 @@ The cases below were run on transistors beyond the specification's rows.
        100 kHz range wakes before the ramp ends. The detector is acquired again
        whenever ``det`` stays high past the window.
      - ramp_wake, review/results/ramp_wake
-   * - Source DC stepping 65 mV at, before or after ``arm``, ss
-     - wake 23 to 28 cycles from enable
+   * - Source DC stepping 65 mV at or before ``arm``, ss
+     - wake 23 to 28 cycles from enable. A fall of the source's DC by
+       65 mV after ``arm`` fails to wake the channel.
      - ramp_wake
    * - Source DC from -20 to +20 mV
      - Q and f0 held; gain within 9%

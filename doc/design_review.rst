@@ -501,3 +501,9 @@ Runs beyond the benches' own, after sign-off, found the cases below.
      - loops, opened inside the extraction (CI).
      - Cc and nulling resistor raised, G3 and G1 widened; at least 57.8
        degrees (design note 47).
+   * - S3
+     - medium
+     - The datasheet claimed under 100 uW at every corner and a wake after
+       a DC fall after ``arm``, and never said when the code is chosen.
+     - trim_100k, wake_100k_untrimmed at ss with ``--at``.
+     - Datasheet corrected.
