@@ -8,7 +8,6 @@ prints the phase and gain margin of every loop.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -55,7 +54,7 @@ def subckt(text, name):
 
 
 def element_nets(line):
-    """(first, last) index of the nets of an element line, or None for a
+    """Slice bounds of the nets in an element line's words, or None for a
     line that is no element."""
     words = line.split()
     if not words or words[0][0].lower() not in "xcr":
@@ -199,19 +198,18 @@ def read_complex(path):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"loops: {missing} is not set", file=sys.stderr)
+    environment = blocks.command_environment("loops")
+    if environment is None:
         return 2
+    header, netlist, folder = environment
 
     try:
         text = Path(netlist).read_text()
+        outputs = {}
+        for cell, output, driver, _ in LOOPS.values():
+            outputs.setdefault(cell, {})[output] = driver
         (folder / "opened.spice").write_text(
-            opened(text, "gw_core", [("bp", "xo1"), ("lp", "xo2")])
-            + opened(text, "gw_amp", [("out", "xotra")]))
+            "".join(opened(text, cell, list(pairs.items())) for cell, pairs in outputs.items()))
         for range_index in (0, 1):
             loops = {name: loop for name, loop in LOOPS.items() if loop[3] == range_index}
             blocks.run_deck(folder, f"loops_{range_index}", deck(folder / "opened.spice", range_index, loops),
@@ -229,8 +227,7 @@ def main():
         print(f"loops: {error}", file=sys.stderr)
         return 1
 
-    drawn = any(line.startswith("* gw_core, extracted") for line in text.splitlines())
-    print(f"loops opened at each OTRA output, core from its {'extracted' if drawn else 'schematic'} netlist")
+    print(f"loops opened at each OTRA output, core from its {blocks.core_origin(netlist)} netlist")
     for name, (phase_margin, gain_margin, crossover) in results.items():
         print(f"pm_{name}_deg = {phase_margin:.3f}")
         print(f"gm_{name}_db = {gain_margin:.3f}")

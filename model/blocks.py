@@ -5,8 +5,10 @@
 cell netlist that signoff hands a command bench, and reads their printouts."""
 
 import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +65,25 @@ def run_deck(folder, name, body, header, netlist):
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
         raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return log
+
+
+def command_environment(bench):
+    """(header, netlist, folder) that signoff hands a command bench, or None
+    after saying which is missing."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        print(f"{bench}: {missing} is not set", file=sys.stderr)
+        return None
+
+
+def core_origin(netlist):
+    """Whether the core in the netlist is its extraction or its schematic."""
+    for line in Path(netlist).read_text().splitlines():
+        if line.startswith("* gw_core, extracted"):
+            return "extracted"
+    return "schematic"
 
 
 # ==============================================================================

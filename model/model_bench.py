@@ -32,22 +32,11 @@ def parameters(figures, stages, corner, source):
         core_gain=per_range("core_gain"), amp_gain=per_range("amp_gain"))
 
 
-def origin(netlist):
-    """Whether the core in the netlist is its extraction or its schematic."""
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("* gw_core, extracted"):
-            return "extracted"
-    return "schematic"
-
-
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+    environment = blocks.command_environment("model")
+    if environment is None:
         return 2
+    header, netlist, folder = environment
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
 
     try:
@@ -61,7 +50,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    core = origin(netlist)
+    core = blocks.core_origin(netlist)
     params.source = f"model, from blocks with the {core} core"
     (folder / "parameters.json").write_text(json.dumps(dataclasses.asdict(params), indent=1))
     print(f"model figures from block simulations at {corner}; transistor chain with the {core} core")

@@ -169,6 +169,12 @@ under review/results/model/ and a picture under doc/. The whole set takes
 about 15 minutes. These figures are the model's, not a transistor-level
 simulation's.
 
+`make untrimmed` screens the gain at the target frequency at code 8 over
+CI's twenty mismatch samples and thirty of another draw (seed 7), and runs
+the untrimmed wake of every sample of both draws on both ranges, on the
+extracted core at typical (review/untrimmed.toml), with the printouts under
+review/results/untrimmed/.
+
 `make response-plots` runs the whole chain's AC response at every code on
 the extracted core at tt, ss and ff (review/response.toml) and draws the
 datasheet's response and f0-against-code pictures, with f0 at every code
@@ -188,6 +194,9 @@ its layout from the stock flow. No other block is drawn.
 ## 4. Testbenches
 
 The decks under benches/ and review/ are plain ngspice decks written by hand.
+The loops bench (benches/loops.py) is a command bench instead: it opens each
+OTRA's output inside the netlist that signoff hands it, so the core loops run
+on the drawn core's extraction, and measures each loop by double injection.
 Each holds its own parameters, stimulus and measures, and takes the parts
 that several decks share from benches/include/ through `.include` lines.
 Include paths are given from the project root, where signoff runs every deck.
