@@ -157,17 +157,24 @@ of use. On ss with its own passives the 100 kHz range is best at code 12 at
 1.2 V and 27 C and at code 9 at 1.08 V and 85 C, and with code 12 held at
 1.08 V and 85 C a 2 mV tone at 100 kHz did not wake the channel within 45
 cycles (trim_100k and wake_100k_untrimmed at ss with ``--at``, runs of
-commit 32cc2b4). Untrimmed, code 8 puts f0 at 24.97 and 100.0 kHz at
-typical, and mismatch spreads it 1.7% one sigma over CI's twenty samples
-and 1.3% over thirty of a second draw. The gain at the target then keeps
-at least 0.86 of the peak, against the 0.7 that a 2 mV tone needs while
-the trip referred to the source stays under 1.4 mV (``make untrimmed``,
-review/results/untrimmed, extracted core). Every crossing of supply, temperature and passive
-corner is trimmed within 2.2% by codes 1 to 13 (``make crossings``,
-review/results/crossings, run before the DC servo). Every MOS-C pair shares the tuning levels, so the
+commit 32cc2b4). Untrimmed, code 8 puts f0 at 25.01 and 99.90 kHz at
+typical, and mismatch spreads it 2.1% and 2.2% one sigma on the two ranges
+over CI's twenty samples and 1.2% and 1.3% over thirty of a second draw.
+The gain at the target then keeps at least 0.87 of the peak on the 25 kHz
+range and 0.83 on the 100 kHz range, against the 0.7 that a 2 mV tone
+needs while the trip referred to the source stays under 1.4 mV. Every
+untrimmed run of CI's draw woke, in 17.99 to 18.14 cycles on the 25 kHz
+range and 22.95 to 26.15 on the 100 kHz range; of the second draw's sixty
+runs 57 woke and three stopped in ngspice before they could (``make
+untrimmed``, review/results/untrimmed, extracted core, cells of commit
+27b8830). At the crossings of supply, temperature and passive corner the
+best code lies within 2.0% of the target with codes 1 to 12; at
+ss_1p08V_m20C_bcs the 100 kHz range's search found no operating point at
+code 8 and gives no figure (``make crossings``, review/results/crossings,
+schematic core). Every MOS-C pair shares the tuning levels, so the
 ideal Q and centre gain do not depend on the code. The peak gain still
 rises from about 30 to 33 over the codes on the 25 kHz range and from
-about 31 to 42 on the 100 kHz range at typical, where the OTRAs' excess
+about 31 to 41 on the 100 kHz range at typical, where the OTRAs' excess
 phase raises Q more at the higher codes' f0.
 
 The DC servo holds the preamplifier's output within 1.2 mV of ``vcm`` at tt

@@ -647,12 +647,20 @@ ranges 3% away from 4:1 and code 8 at 25.49 and 98.97 kHz, so the cut
 fixed unit went from 29.5 to 27.2 um and the reference resistor from 1870
 to 1932 um, which puts code 8 at 24.97 and 100.0 kHz at typical.
 
-Over CI's draw f0 at code 8 now spreads 1.7% one sigma and the lowest
-ratio is 0.88 and 0.86 on the two ranges, and every sample wakes untrimmed
-in 17.96 to 18.19 cycles on the 25 kHz range and 22.95 to 27.25 cycles on
-the 100 kHz range. Over a second draw of 30 samples (seed 7) f0 spreads
-1.3% and the lowest ratio is 0.90 and 0.89 (``make untrimmed``,
-review/results/untrimmed, extracted core).
+On the cells of commit f86a152, over CI's draw, f0 at code 8 spread 1.7%
+one sigma, the lowest ratio was 0.88 and 0.86 on the two ranges, and every
+sample woke untrimmed in 17.96 to 18.19 cycles on the 25 kHz range and
+22.95 to 27.25 cycles on the 100 kHz range; over a second draw of 30 samples
+(seed 7) f0 spread 1.3% and the lowest ratio was 0.90 and 0.89 (``make
+untrimmed``, extracted core). The datasheet gives the figures of the
+present cells.
+
+The larger servo capacitor also slows tuning, and ``ready`` again rises
+before tuning is within 1% at three of the four crossings: by 1.85 us at
+ff_1p08V_85C, 1.50 us at ss_1p08V_m20C_bcs and 0.84 us at ss_1p08V_85C
+(tune_block, ``make crossings``, schematic core, cells of commit 27b8830).
+The sequencer counts 40 clocks after ``ready`` before it arms the
+detector, so ``arm`` still comes at least 38 us after tuning is within 1%.
 
 47. Core loop margins on the drawn core
 =======================================

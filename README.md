@@ -233,7 +233,7 @@ The project needs these tools on the machine.
 | Yosys with read_slang | synthesis of the sequencer |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's place and route on ihp-sg13g2 |
 | Icarus Verilog | the sequencer's testbench and reset test |
-| Python 3 with the klayout module | generator of the MOS-C chains, the layout script, tools and tests |
+| Python 3 with the klayout module and NumPy | generator of the MOS-C chains, the layout script, the model, tools and tests; matplotlib as well for `make sweeps` and `make response-plots` |
 | KLayout, Magic and Netgen | DRC, extraction and LVS of the drawn core, run by signoff |
 | IHP SG13G2 kit under `$PDK_ROOT` | models, standard cells, PCells and rule decks |
 
