@@ -59,7 +59,7 @@ The pins of the IP are listed in the table below.
    * - vin
      - in
      - envelope from the front end through up to 50 kOhm, DC at ``vcm``
-       within 10 mV (Q held to 20 mV, section 5)
+       within 10 mV (Q and gain over 20 mV, section 7)
    * - vcm
      - out
      - signal ground, 0.30 V, for the front end's output stage
@@ -178,11 +178,9 @@ about 31 to 41 on the 100 kHz range at typical, where the OTRAs' excess
 phase raises Q more at the higher codes' f0.
 
 The DC servo holds the preamplifier's output within 1.2 mV of ``vcm`` at tt
-and ss and within 8.7 mV at ff for a source DC from -20 to +20 mV, and Q
-stays inside 7.2 to 7.5 on the 25 kHz range and 8.0 to 9.9 on the 100 kHz
-range over that DC range (``make offset``, review/results/offset,
-schematic core). The centre gain still moves up to 9% at ss and -20 mV,
-through the preamplifier's own input pair.
+and ss and within 8.7 mV at ff for a source DC from -20 to +20 mV (``make
+offset``, review/results/offset, schematic core, not rerun since the
+tuning changes). Section 7 gives Q and the centre gain over that DC range.
 
 6. Detection
 ============
@@ -296,9 +294,12 @@ The cases below were run on transistors beyond the specification's rows.
      - wake 23 to 28 cycles from enable. A fall of the source's DC by
        65 mV after ``arm`` fails to wake the channel.
      - ramp_wake
-   * - Source DC from -20 to +20 mV
-     - Q and f0 held; gain within 9%
-     - offset, review/results/offset
+   * - Source DC from -20 to +20 mV, 100 kHz range
+     - centre gain 0.89 to 1.13 times its value at ``vcm`` and Q -10 to
+       +14% at ss; gain 0.96 to 1.04 times at tt and 1.06 to 0.95 times at
+       ff
+     - trim_100k with ``--at vin_offset``, extracted core, runs of commit
+       3cbe7bc
    * - Tone of 100 mV at f0, ``en`` cycled, silence for 100 cycles
      - wakes, clears with ``en``, wakes again; no wake in silence (before
        the DC servo)

@@ -405,8 +405,8 @@ on the extracted core.
        tt, extracted core, clean-clone CI run of commit fe12ce7), and the
        project's row q_100k_ss_dc holds Q of the 100 kHz range at ss with
        the source 20 mV below ``vcm``: 9.12 (trim_100k, extracted core,
-       clean-clone CI run of commit ae2ce27). The gain still moves 9% at
-       ss and -20 mV, through the preamplifier's own input pair. The
+       clean-clone CI run of commit ae2ce27). The centre gain still moves
+       with the source's DC (offset_gain). The
        30-sample draws with another seed are not committed
        (offset_samples).
    * - W2
@@ -493,7 +493,7 @@ Runs beyond the benches' own, after sign-off, found the cases below.
        7.5% high.
      - untrimmed_screen (CI); ``make untrimmed``.
      - Tuning servo and pairs enlarged, code 8 centred; lowest gain ratio
-       0.86 (design note 46).
+       0.83 (design note 46).
    * - S2
      - high
      - Core OTRA loops kept 27 to 41 degrees on the extracted core; loops
@@ -507,3 +507,10 @@ Runs beyond the benches' own, after sign-off, found the cases below.
        a DC fall after ``arm``, and never said when the code is chosen.
      - trim_100k, wake_100k_untrimmed at ss with ``--at``.
      - Datasheet corrected.
+   * - S4
+     - medium
+     - The sign-off tables cited a run before the tuning and loop repairs;
+       the source-DC row claimed gain within 9%.
+     - the clean-clone CI run the tables name; trim_100k at ss with
+       ``--at vin_offset``.
+     - Tables regenerated, row corrected.
