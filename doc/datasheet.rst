@@ -77,8 +77,9 @@ supply. The analog blocks draw only leakage.
 When ``en`` rises, ``rst_n`` follows once ``vdd_dig`` is above the level at
 which a kit flip-flop captures and holds, and the sequencer asserts ``pwr``
 two clocks later. The bias, the tuning levels and the DC servo settle, and
-the bias block raises ``ready``. The sequencer waits 40 more clocks and
-asserts ``arm``. While ``arm`` is low the detector's held valley tracks the
+the bias block raises ``ready``, at three crossings of supply, temperature
+and passive corner up to 1.85 us before tuning is within 1% (design note
+46). The sequencer waits 40 more clocks and asserts ``arm``. While ``arm`` is low the detector's held valley tracks the
 bandpass output, and for about 50 us after ``arm`` rises it is acquired
 quickly; it then holds the negative peak and droops up slowly.
 
@@ -124,13 +125,15 @@ ones. A range of values is the spread over the mismatch samples at typical
 or over the rows' own settings (temperature, tone amplitude). The last
 column says where each figure comes from. Transistor figures are whole-
 channel or block simulations with the drawn core from its extraction and
-the other blocks as schematics with estimated wire loads. The noise is an
+the other blocks as schematics with estimated wire loads; the loops bench
+opens each OTRA's loop inside that netlist, so the core's phase and gain
+margins are those of the extracted core. The noise is an
 estimate from .noise, since ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
 .. include:: datasheet_table.rst
 
-The table comes from the clean-clone CI run of commit ae2ce27, in which
+The table comes from the clean-clone CI run of commit 2d1b572, in which
 every row was met (SIGNOFF PASS). Stretch rows gate nothing. A 1 mV tone
 woke the channel only on the 25 kHz range at ss, and the wake rows print
 the run's length of 45 cycles where no wake came; the Q stretch window of

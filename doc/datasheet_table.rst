@@ -1,4 +1,4 @@
-.. Written by tools/datasheet_table.py from the sign-off run of commit ae2ce27; do not edit.
+.. Written by tools/datasheet_table.py from the sign-off run of commit 2d1b572; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,91 +14,91 @@
    * - f0, 25 kHz range, best of 16 codes
      - 23750 to 26250
      - Hz
+     - 2.5e+04
      - 2.448e+04
-     - 2.451e+04
-     - 2.548e+04
+     - 2.493e+04
      - transistors, extracted core
    * - f0, 100 kHz range, best of 16 codes
      - 95000 to 105000
      - Hz
-     - 9.982e+04
-     - 9.895e+04
-     - 1.001e+05
+     - 9.988e+04
+     - 1.005e+05
+     - 1.016e+05
      - transistors, extracted core
    * - Q, 25 kHz range
      - 6 to 12
      - 
-     - 7.546
-     - 7.86
-     - 7.497
+     - 6.846
+     - 7.125
+     - 6.749
      - transistors, extracted core
    * - Q, 100 kHz range
      - 6 to 12
      - 
-     - 8.958
-     - 9.728
-     - 8.727
+     - 8.158
+     - 9.266
+     - 8.111
      - transistors, extracted core
    * - Q with mismatch, 25 kHz range
      - 6 to 12
      - 
-     - 7.124 to 7.834
+     - 6.335 to 7.071
      - not run
      - not run
      - transistors, extracted core
    * - Q with mismatch, 100 kHz range
      - 6 to 12
      - 
-     - 8.107 to 9.748
+     - 6.845 to 9.592
      - not run
      - not run
      - transistors, extracted core
    * - Q, 25 kHz range, stretch window (stretch)
      - 9 to 11
      - 
-     - 7.546
-     - 7.86
-     - 7.497
+     - 6.846
+     - 7.125
+     - 6.749
      - transistors, extracted core
    * - Q, 100 kHz range, stretch window (stretch)
      - 9 to 11
      - 
-     - 8.958
-     - 9.728
-     - 8.727
+     - 8.158
+     - 9.266
+     - 8.111
      - transistors, extracted core
    * - wake latency, 2 mV at 25 kHz
      - at most 40
      - cycles
-     - 18.09
      - 18.04
-     - 18.01
+     - 18.04
+     - 18.06
      - transistors, extracted core
    * - wake latency, 2 mV at 100 kHz
      - at most 40
      - cycles
-     - 26.05
-     - 23.95
-     - 22.95
+     - 25.05
+     - 27.95
+     - 24.95
      - transistors, extracted core
    * - whole channel wakes at typical
      - at most 40
      - cycles
-     - 18.09
+     - 18.04
      - not run
      - not run
      - transistors, extracted core
    * - wake latency with mismatch, untrimmed, 25 kHz
      - at most 40
      - cycles
-     - 17.94 to 18.09
+     - 17.99 to 18.14
      - not run
      - not run
      - transistors, extracted core
    * - wake latency with mismatch, untrimmed, 100 kHz
      - at most 40
      - cycles
-     - 24.95 to 26.15
+     - 22.95 to 26.15
      - not run
      - not run
      - transistors, extracted core
@@ -148,15 +148,15 @@
      - at most 30
      - us
      - 3.278
-     - 4.374
-     - 3.102
+     - 4.378
+     - 3.099
      - transistors, extracted core
    * - tuning gate voltage within 1% of final after enable
      - at most 30
      - us
-     - 6.26
-     - 6.875
-     - 6.13
+     - 17.98
+     - 23.52
+     - 14.91
      - transistors, extracted core
    * - bias current after a slow supply ramp over its forced-start value
      - 0.99 to 1.01
@@ -168,79 +168,79 @@
    * - active supply power
      - at most 130
      - uW
-     - 96.43
+     - 96.32
      - not run
      - not run
      - transistors, extracted core
    * - power-down supply current at 85 C, clock stopped
      - at most 500
      - nA
-     - 44.07
-     - 14.14
-     - 161.5
+     - 44.18
+     - 14.49
+     - 161.7
      - transistors, extracted core
    * - phase margin, preamplifier loop
      - at least 45
      - deg
-     - 85.44
-     - 85.04
-     - 85.13
+     - 85.87
+     - 85.74
+     - 85
      - transistors, extracted core
    * - phase margin, bandpass OTRA, 25 kHz range
      - at least 45
      - deg
-     - 61.62
-     - 71.34
-     - 51.39
+     - 76.08
+     - 88.2
+     - 60.19
      - transistors, extracted core
    * - phase margin, lowpass OTRA, 25 kHz range
      - at least 45
      - deg
-     - 64.04
-     - 72.57
-     - 54.73
+     - 70.72
+     - 82.2
+     - 57.78
      - transistors, extracted core
    * - phase margin, bandpass OTRA, 100 kHz range
      - at least 45
      - deg
-     - 70.47
-     - 80.38
-     - 60.29
+     - 95.21
+     - 111.1
+     - 77.35
      - transistors, extracted core
    * - phase margin, lowpass OTRA, 100 kHz range
      - at least 45
      - deg
-     - 69.77
-     - 78.2
-     - 60.83
+     - 87.16
+     - 97.84
+     - 73.88
      - transistors, extracted core
    * - model f0 against the transistors, 25 kHz range
      - at most 3
      - %
-     - 0.673
-     - 0.67
-     - 0.351
+     - 0.15
+     - 0.024
+     - 0.369
      - model against chain
    * - model f0 against the transistors, 100 kHz range
      - at most 3
      - %
-     - 2.062
-     - 2.888
-     - 1.196
+     - 0.03
+     - 0.323
+     - 0.579
      - model against chain
    * - input-referred noise in the 25 kHz passband, from .noise (stretch)
      - none
      - uV
-     - 131.3
-     - 103.4
-     - 158.1
+     - 141.4
+     - 112.9
+     - 165.3
      - .noise estimate
    * - input-referred noise in the 100 kHz passband, from .noise (stretch)
      - none
      - uV
-     - 229
-     - 178.9
-     - 272.9
+     - 247.9
+     - 194.5
+     - 281
      - .noise estimate
    * - self-checking sequencer bench, failed checks
      - at most 0
@@ -280,56 +280,70 @@
    * - gain margin, preamplifier loop
      - at least 10
      - dB
-     - 36.96
-     - 39.34
-     - 34.29
+     - 39.98
+     - 41.73
+     - 36.9
      - transistors, extracted core
    * - gain margin, bandpass OTRA, 25 kHz range
      - at least 10
      - dB
-     - 13.78
-     - 15.74
-     - 11.86
+     - 18.09
+     - 20.76
+     - 14.94
      - transistors, extracted core
    * - gain margin, lowpass OTRA, 25 kHz range
      - at least 10
      - dB
-     - 13.84
-     - 15.81
-     - 12.48
+     - 17.69
+     - 21.09
+     - 14.35
      - transistors, extracted core
    * - gain margin, bandpass OTRA, 100 kHz range
      - at least 10
      - dB
-     - 14.67
-     - 15.94
-     - 12.88
+     - 19.53
+     - 22.01
+     - 17.39
      - transistors, extracted core
    * - gain margin, lowpass OTRA, 100 kHz range
      - at least 10
      - dB
-     - 14.64
-     - 16.01
-     - 12.8
+     - 19.26
+     - 22.5
+     - 16.39
      - transistors, extracted core
    * - best-code f0, 25 kHz range, ss at 1.08 V and 85 C
      - 23750 to 26250
      - Hz
      - not run
-     - 2.539e+04
+     - 2.442e+04
      - not run
      - transistors, extracted core
    * - best-code f0, 100 kHz range, ss at 1.08 V and 85 C
      - 95000 to 105000
      - Hz
      - not run
-     - 1.003e+05
+     - 1e+05
      - not run
      - transistors, extracted core
    * - Q, 100 kHz range, ss, source DC 20 mV below vcm
      - 6 to 12
      - 
      - not run
-     - 9.123
+     - 8.333
+     - not run
+     - transistors, extracted core
+   * - gain at 25 kHz over the peak gain, code 8, with mismatch
+     - at least 0.7
+     - 
+     - 0.868 to 0.9994
+     - not run
+     - not run
+     - transistors, extracted core
+   * - gain at 100 kHz over the peak gain, code 8, with mismatch
+     - at least 0.7
+     - 
+     - 0.8259 to 0.9988
+     - not run
      - not run
      - transistors, extracted core

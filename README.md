@@ -59,72 +59,72 @@ The pins of the IP are listed in the table below.
 ## 2. Results
 
 The table below is spec/table.md of `signoff run signoff/gatwake.toml`, run
-by .ci/run on a clean clone of commit ae2ce27 with an empty HOME. gw_core is
+by .ci/run on a clean clone of commit 2d1b572 with an empty HOME. gw_core is
 drawn, and every transistor row runs on its extracted netlist (capacitance
-only) with the other blocks as schematics; signoff labels those rows "on the
-schematic" because not every block is drawn. The model rows compare the
-channel model with the transistor chain, and the logic rows come from Icarus
-and the stock flow. The drawn core alone (`signoff run signoff/gw_core.toml`)
-passed DRC and LVS in that run, and each configuration caught both of its
-planted faults. Both runs ended SIGNOFF PASS, and every whole-channel
-transient completed. The run took 98.7 core-minutes against the budget of
-100 and 15.1 minutes on 8 cores, and its longest run took 305 s (reject_25k
-at ss). The same benches took 111.0 core-minutes in the clean-clone run of
-commit fe12ce7 and 103.8 in that of commit 44bb8d5, which adds only unit
-tests (SIGNOFF PASS, longest run 319 s), so the cost sits at the budget's
-edge. The items still
-open, which no row of the specification holds, are in signoff/pending. The
-channel's datasheet, under doc/, gives each figure at every corner with the
-run that made it.
+only) with the other blocks as schematics; the loops bench opens each
+OTRA's loop inside that netlist, so the core's loop rows are those of the
+extracted core. signoff labels the rows "on the schematic" because not
+every block is drawn. The model rows compare the channel model with the
+transistor chain, and the logic rows come from Icarus and the stock flow.
+The drawn core alone (`signoff run signoff/gw_core.toml`) passed DRC and
+LVS in that run, and each configuration caught both of its planted faults.
+Both runs ended SIGNOFF PASS, and every whole-channel transient completed.
+The run took 152.4 core-minutes, over the budget of 100, and 22.1 minutes
+on 8 cores, and its longest run took 515 s (reject_25k at ss); the cost is
+an open item (ci_cost). The items still open, which no row of the
+specification holds, are in signoff/pending. The channel's datasheet, under
+doc/, gives each figure at every corner with the run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| f0, 25 kHz range, best of 16 codes | at least 23750, at most 26250 | 24481 | Hz | tt_1p20V_27C | 24481 | 25478 | met on the schematic |
-| f0, 100 kHz range, best of 16 codes | at least 95000, at most 105000 | 98953 | Hz | ss_1p08V_m20C | 98953 | 1.0012e+05 | met on the schematic |
-| Q, 25 kHz range | at least 6, at most 12 | 7.4965 |  | ff_1p32V_85C | 7.4965 | 7.8598 | met on the schematic |
-| Q, 100 kHz range | at least 6, at most 12 | 9.7282 |  | ss_1p08V_m20C | 8.7271 | 9.7282 | met on the schematic |
-| Q with mismatch, 25 kHz range | at least 6, at most 12 | 7.1239 |  | tt_1p20V_27C sample 5 | 7.1239 | 7.8337 | met on the schematic |
-| Q with mismatch, 100 kHz range | at least 6, at most 12 | 8.1067 |  | tt_1p20V_27C sample 5 | 8.1067 | 9.7485 | met on the schematic |
-| Q, 25 kHz range, stretch window | at least 9, at most 11 | 7.4965 |  | ff_1p32V_85C | 7.4965 | 7.8598 | missed on the schematic (stretch) |
-| Q, 100 kHz range, stretch window | at least 9, at most 11 | 8.7271 |  | ff_1p32V_85C | 8.7271 | 9.7282 | missed on the schematic (stretch) |
-| wake latency, 2 mV at 25 kHz | at most 40 | 18.087 | cycles | tt_1p20V_27C | 18.012 | 18.087 | met on the schematic |
-| wake latency, 2 mV at 100 kHz | at most 40 | 26.05 | cycles | tt_1p20V_27C | 22.95 | 26.05 | met on the schematic |
-| whole channel wakes at typical | at most 40 | 18.087 | cycles | tt_1p20V_27C | 18.087 | 18.087 | met on the schematic |
-| wake latency with mismatch, untrimmed, 25 kHz | at most 40 | 18.087 | cycles | tt_1p20V_27C sample 3 | 17.938 | 18.087 | met on the schematic |
-| wake latency with mismatch, untrimmed, 100 kHz | at most 40 | 26.15 | cycles | tt_1p20V_27C sample 3 | 24.95 | 26.15 | met on the schematic |
+| f0, 25 kHz range, best of 16 codes | at least 23750, at most 26250 | 24479 | Hz | ss_1p08V_m20C | 24479 | 25000 | met on the schematic |
+| f0, 100 kHz range, best of 16 codes | at least 95000, at most 105000 | 1.0163e+05 | Hz | ff_1p32V_85C | 99881 | 1.0163e+05 | met on the schematic |
+| Q, 25 kHz range | at least 6, at most 12 | 6.7491 |  | ff_1p32V_85C | 6.7491 | 7.1247 | met on the schematic |
+| Q, 100 kHz range | at least 6, at most 12 | 8.1107 |  | ff_1p32V_85C | 8.1107 | 9.2655 | met on the schematic |
+| Q with mismatch, 25 kHz range | at least 6, at most 12 | 6.3347 |  | tt_1p20V_27C sample 7 | 6.3347 | 7.0711 | met on the schematic |
+| Q with mismatch, 100 kHz range | at least 6, at most 12 | 6.8447 |  | tt_1p20V_27C sample 4 | 6.8447 | 9.5917 | met on the schematic |
+| Q, 25 kHz range, stretch window | at least 9, at most 11 | 6.7491 |  | ff_1p32V_85C | 6.7491 | 7.1247 | missed on the schematic (stretch) |
+| Q, 100 kHz range, stretch window | at least 9, at most 11 | 8.1107 |  | ff_1p32V_85C | 8.1107 | 9.2655 | missed on the schematic (stretch) |
+| wake latency, 2 mV at 25 kHz | at most 40 | 18.062 | cycles | ff_1p32V_85C | 18.038 | 18.062 | met on the schematic |
+| wake latency, 2 mV at 100 kHz | at most 40 | 27.95 | cycles | ss_1p08V_m20C | 24.95 | 27.95 | met on the schematic |
+| whole channel wakes at typical | at most 40 | 18.038 | cycles | tt_1p20V_27C | 18.038 | 18.038 | met on the schematic |
+| wake latency with mismatch, untrimmed, 25 kHz | at most 40 | 18.137 | cycles | tt_1p20V_27C sample 4 | 17.988 | 18.137 | met on the schematic |
+| wake latency with mismatch, untrimmed, 100 kHz | at most 40 | 26.15 | cycles | tt_1p20V_27C sample 4 | 22.95 | 26.15 | met on the schematic |
 | wake latency, 1 mV at 25 kHz | at most 40 | 45 | cycles | tt_1p20V_27C tone_mv=1 | 18.088 | 45 | missed on the schematic (stretch) |
 | wake latency, 1 mV at 100 kHz | at most 40 | 45 | cycles | tt_1p20V_27C tone_mv=1 | 45 | 45 | missed on the schematic (stretch) |
 | wakes from 10 mV at 75 kHz, 25 kHz range | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | wakes from 10 mV at 300 kHz, 100 kHz range | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met on the schematic |
 | wakes at three times f0 with mismatch, untrimmed, 25 kHz | at most 0 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
 | wakes at three times f0 with mismatch, untrimmed, 100 kHz | at most 0 | 0 |  | tt_1p20V_27C sample 1 | 0 | 0 | met on the schematic |
-| bias current within 1% of final after enable | at most 30 | 4.3745 | us | ss_1p08V_m20C | 3.102 | 4.3745 | met on the schematic |
-| tuning gate voltage within 1% of final after enable | at most 30 | 6.8754 | us | ss_1p08V_m20C | 6.1302 | 6.8754 | met on the schematic |
+| bias current within 1% of final after enable | at most 30 | 4.3776 | us | ss_1p08V_m20C | 3.0994 | 4.3776 | met on the schematic |
+| tuning gate voltage within 1% of final after enable | at most 30 | 23.521 | us | ss_1p08V_m20C | 14.911 | 23.521 | met on the schematic |
 | bias current after a slow supply ramp over its forced-start value | at least 0.99, at most 1.01 | 1.0004 |  | tt_1p20V_27C temp=-20 | 1 | 1.0004 | met on the schematic |
-| active supply power | at most 130 | 96.427 | uW | tt_1p20V_27C | 96.427 | 96.427 | met on the schematic |
-| power-down supply current at 85 C, clock stopped | at most 500 | 161.48 | nA | ff_1p32V_85C temp=85 | 14.141 | 161.48 | met on the schematic |
-| phase margin, preamplifier loop | at least 45 | 85.036 | deg | ss_1p08V_m20C | 85.036 | 85.441 | met on the schematic |
-| phase margin, bandpass OTRA, 25 kHz range | at least 45 | 51.393 | deg | ff_1p32V_85C | 51.393 | 71.345 | met on the schematic |
-| phase margin, lowpass OTRA, 25 kHz range | at least 45 | 54.731 | deg | ff_1p32V_85C | 54.731 | 72.571 | met on the schematic |
-| phase margin, bandpass OTRA, 100 kHz range | at least 45 | 60.287 | deg | ff_1p32V_85C | 60.287 | 80.385 | met on the schematic |
-| phase margin, lowpass OTRA, 100 kHz range | at least 45 | 60.833 | deg | ff_1p32V_85C | 60.833 | 78.197 | met on the schematic |
-| model f0 against the transistors, 25 kHz range | at most 3 | 0.673 | % | tt_1p20V_27C | 0.351 | 0.673 | met on the schematic |
-| model f0 against the transistors, 100 kHz range | at most 3 | 2.888 | % | ss_1p08V_m20C | 1.196 | 2.888 | met on the schematic |
-| input-referred noise in the 25 kHz passband, from .noise | no limit | 131.31 | uV | tt_1p20V_27C | 103.38 | 158.06 | measured on the schematic (stretch) |
-| input-referred noise in the 100 kHz passband, from .noise | no limit | 229.04 | uV | tt_1p20V_27C | 178.87 | 272.87 | measured on the schematic (stretch) |
+| active supply power | at most 130 | 96.324 | uW | tt_1p20V_27C | 96.324 | 96.324 | met on the schematic |
+| power-down supply current at 85 C, clock stopped | at most 500 | 161.7 | nA | ff_1p32V_85C temp=85 | 14.492 | 161.7 | met on the schematic |
+| phase margin, preamplifier loop | at least 45 | 85.001 | deg | ff_1p32V_85C | 85.001 | 85.867 | met on the schematic |
+| phase margin, bandpass OTRA, 25 kHz range | at least 45 | 60.187 | deg | ff_1p32V_85C | 60.187 | 88.204 | met on the schematic |
+| phase margin, lowpass OTRA, 25 kHz range | at least 45 | 57.782 | deg | ff_1p32V_85C | 57.782 | 82.2 | met on the schematic |
+| phase margin, bandpass OTRA, 100 kHz range | at least 45 | 77.351 | deg | ff_1p32V_85C | 77.351 | 111.09 | met on the schematic |
+| phase margin, lowpass OTRA, 100 kHz range | at least 45 | 73.877 | deg | ff_1p32V_85C | 73.877 | 97.844 | met on the schematic |
+| model f0 against the transistors, 25 kHz range | at most 3 | 0.369 | % | ff_1p32V_85C | 0.024 | 0.369 | met on the schematic |
+| model f0 against the transistors, 100 kHz range | at most 3 | 0.579 | % | ff_1p32V_85C | 0.03 | 0.579 | met on the schematic |
+| input-referred noise in the 25 kHz passband, from .noise | no limit | 141.38 | uV | tt_1p20V_27C | 112.87 | 165.3 | measured on the schematic (stretch) |
+| input-referred noise in the 100 kHz passband, from .noise | no limit | 247.9 | uV | tt_1p20V_27C | 194.48 | 280.96 | measured on the schematic (stretch) |
 | self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | sequencer outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | routing violations after the stock flow | at most 0 | 0 |  | tt_1p20V_27C | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 798.87 | ns | tt_1p20V_27C | 798.87 | 798.87 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.1 | ns | tt_1p20V_27C | 0.1 | 0.1 | met |
-| gain margin, preamplifier loop | at least 10 | 34.292 | dB | ff_1p32V_85C | 34.292 | 39.336 | met on the schematic |
-| gain margin, bandpass OTRA, 25 kHz range | at least 10 | 11.857 | dB | ff_1p32V_85C | 11.857 | 15.744 | met on the schematic |
-| gain margin, lowpass OTRA, 25 kHz range | at least 10 | 12.478 | dB | ff_1p32V_85C | 12.478 | 15.813 | met on the schematic |
-| gain margin, bandpass OTRA, 100 kHz range | at least 10 | 12.878 | dB | ff_1p32V_85C | 12.878 | 15.94 | met on the schematic |
-| gain margin, lowpass OTRA, 100 kHz range | at least 10 | 12.795 | dB | ff_1p32V_85C | 12.795 | 16.006 | met on the schematic |
-| best-code f0, 25 kHz range, ss at 1.08 V and 85 C | at least 23750, at most 26250 | 25389 | Hz | ss_1p08V_m20C temp=85 | 25389 | 25389 | met on the schematic |
-| best-code f0, 100 kHz range, ss at 1.08 V and 85 C | at least 95000, at most 105000 | 1.0026e+05 | Hz | ss_1p08V_m20C temp=85 | 1.0026e+05 | 1.0026e+05 | met on the schematic |
-| Q, 100 kHz range, ss, source DC 20 mV below vcm | at least 6, at most 12 | 9.1227 |  | ss_1p08V_m20C vin_offset=-0.02 | 9.1227 | 9.1227 | met on the schematic |
+| gain margin, preamplifier loop | at least 10 | 36.895 | dB | ff_1p32V_85C | 36.895 | 41.731 | met on the schematic |
+| gain margin, bandpass OTRA, 25 kHz range | at least 10 | 14.94 | dB | ff_1p32V_85C | 14.94 | 20.763 | met on the schematic |
+| gain margin, lowpass OTRA, 25 kHz range | at least 10 | 14.354 | dB | ff_1p32V_85C | 14.354 | 21.095 | met on the schematic |
+| gain margin, bandpass OTRA, 100 kHz range | at least 10 | 17.39 | dB | ff_1p32V_85C | 17.39 | 22.009 | met on the schematic |
+| gain margin, lowpass OTRA, 100 kHz range | at least 10 | 16.392 | dB | ff_1p32V_85C | 16.392 | 22.499 | met on the schematic |
+| best-code f0, 25 kHz range, ss at 1.08 V and 85 C | at least 23750, at most 26250 | 24418 | Hz | ss_1p08V_m20C temp=85 | 24418 | 24418 | met on the schematic |
+| best-code f0, 100 kHz range, ss at 1.08 V and 85 C | at least 95000, at most 105000 | 1.0003e+05 | Hz | ss_1p08V_m20C temp=85 | 1.0003e+05 | 1.0003e+05 | met on the schematic |
+| Q, 100 kHz range, ss, source DC 20 mV below vcm | at least 6, at most 12 | 8.3326 |  | ss_1p08V_m20C vin_offset=-0.02 | 8.3326 | 8.3326 | met on the schematic |
+| gain at 25 kHz over the peak gain, code 8, with mismatch | at least 0.7 | 0.86796 |  | tt_1p20V_27C sample 4 | 0.86796 | 0.99945 | met on the schematic |
+| gain at 100 kHz over the peak gain, code 8, with mismatch | at least 0.7 | 0.82595 |  | tt_1p20V_27C sample 14 | 0.82595 | 0.9988 | met on the schematic |
 
 ## 3. Use
 
