@@ -10,7 +10,7 @@ REVIEW      := review/review.toml
 TYPICAL     := tt_1p20V_27C
 PYTHON      ?= python3
 
-.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak offset untrimmed clean
+.PHONY: all cosim seq-netlist flow generated test typical signoff review crossings robustness operating-point lowpass-peak offset untrimmed second-draw clean
 
 all: cosim
 
@@ -230,6 +230,18 @@ untrimmed: cosim layout
 	$(call records,review/results/untrimmed,untrimmed_screen:$(TYPICAL),--seed 7,30,$(UNTRIMMED),seed7)
 	$(call records,review/results/untrimmed,$(UNTRIMMED_WAKES),,20,$(UNTRIMMED),ci_draw)
 	$(call records,review/results/untrimmed,$(UNTRIMMED_WAKES),--seed 7,30,$(UNTRIMMED),seed7)
+
+# The rows with mismatch on a second draw (thirty samples of seed 7) at both
+# ends of the source's DC range, 10 mV either side of vcm, at typical on the
+# extracted core: Q of both ranges, the gain ratio at code 8, and the
+# untrimmed wake and rejection.
+SECOND_DRAW_RUNS  := $(foreach bench,trim_25k trim_100k untrimmed_screen \
+                       wake_25k_untrimmed wake_100k_untrimmed \
+                       reject_25k_untrimmed reject_100k_untrimmed,$(bench):$(TYPICAL))
+SECOND_DRAW_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
+
+second-draw: cosim layout
+	$(call records,review/results/second_draw,$(SECOND_DRAW_RUNS),$(SECOND_DRAW_EXTRA),30,$(CONFIG),seed7_dc10mV)
 
 # Bandpass response and f0 over the codes at three corners, for the datasheet
 .PHONY: response-plots

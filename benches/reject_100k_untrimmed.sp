@@ -8,10 +8,11 @@
 .param tone_mv = 10
 .param ftone   = 300000
 .param ten     = 5u
+.param vin_offset = 0
 
 .include benches/include/chip_pins.sp
 .include benches/include/front_end.sp
-vtone  src    fe     dc 0 ac 1 sin(0 {tone_mv*1m} {ftone})
+vtone  src    fe     dc {vin_offset} ac 1 sin({vin_offset} {tone_mv*1m} {ftone})
 .include benches/include/chip.sp
 
 * operating-point guards (design notes, section 31)

@@ -3,12 +3,13 @@ untrimmed response at the target frequency, both ranges, code 8
 * untrimmed_screen.sp  gain at the target against the peak, code 8
 * ------------------------------------------------------------------------------
 
-.param code = 8
-.param rng  = 0
+.param code       = 8
+.param rng        = 0
+.param vin_offset = 0
 
 .include benches/include/pins.sp
 .include benches/include/front_end.sp
-vtone  src    fe     dc 0 ac 1
+vtone  src    fe     dc {vin_offset} ac 1
 .include benches/include/chain.sp
 
 * operating-point guards (design notes, section 31)

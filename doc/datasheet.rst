@@ -79,9 +79,10 @@ which a kit flip-flop captures and holds, and the sequencer asserts ``pwr``
 two clocks later. The bias, the tuning levels and the DC servo settle, and
 the bias block raises ``ready``, at three crossings of supply, temperature
 and passive corner up to 1.85 us before tuning is within 1% (design note
-46). The sequencer waits 40 more clocks and asserts ``arm``. While ``arm`` is low the detector's held valley tracks the
-bandpass output, and for about 50 us after ``arm`` rises it is acquired
-quickly; it then holds the negative peak and droops up slowly.
+46). The sequencer waits 40 more clocks and asserts ``arm``. While ``arm``
+is low the detector's held valley tracks the bandpass output, and for about
+50 us after ``arm`` rises it is acquired quickly; it then holds the
+negative peak and droops up slowly.
 
 The comparator's output ``det`` rises once per tone cycle when the tone's
 swing at the bandpass output exceeds the trip. The sequencer measures the
@@ -138,6 +139,77 @@ every row was met (SIGNOFF PASS). Stretch rows gate nothing. A 1 mV tone
 woke the channel only on the 25 kHz range at ss, and the wake rows print
 the run's length of 45 cycles where no wake came; the Q stretch window of
 9 to 11 is met only on the 100 kHz range at ss.
+
+CI's mismatch samples are fixed (twelve for Q, twenty for the gain ratio,
+four for the untrimmed wake and rejection). The table below gives each of
+those rows on a second draw of thirty samples (seed 7) at both ends of the
+source's DC range, 10 mV below and above ``vcm``, as mean, one sigma and
+the extreme sample (``make second-draw``, review/results/second_draw, tt,
+extracted core, cells of commit 7fc23f4). Runs that stopped in ngspice
+are left out and counted in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 24 24 12
+
+   * - Row
+     - Limit
+     - -10 mV
+     - +10 mV
+     - Stopped
+   * - Q, 25 kHz range
+     - 6 to 12
+     - 6.73, 0.23, lowest 6.30
+     - 6.75, 0.24, lowest 6.33
+     - none
+   * - Q, 100 kHz range
+     - 6 to 12
+     - 7.79, 0.50, lowest 6.54, highest 8.82
+     - 8.02, 0.53, lowest 6.66, highest 9.15
+     - none
+   * - Gain at 25 kHz over the peak, code 8
+     - at least 0.7
+     - 0.983, 0.023, lowest 0.893
+     - 0.984, 0.023, lowest 0.894
+     - none
+   * - Gain at 100 kHz over the peak, code 8
+     - at least 0.7
+     - 0.978, 0.029, lowest 0.870
+     - 0.973, 0.034, lowest 0.848
+     - none
+   * - Untrimmed wake, 25 kHz, cycles
+     - at most 40
+     - 18.03, 0.04, highest 18.11
+     - 18.03, 0.04, highest 18.11
+     - one at each end
+   * - Untrimmed wake, 100 kHz, cycles
+     - at most 40
+     - 24.65, 0.97, highest 26.05
+     - 24.46, 1.10, highest 27.05
+     - two at +10 mV
+   * - Wakes at three times f0, untrimmed, 25 kHz
+     - at most 0
+     - 0 in every run
+     - 0 in every run
+     - one at each end
+   * - Wakes at three times f0, untrimmed, 100 kHz
+     - at most 0
+     - 0 in every run
+     - 0 in every run
+     - none
+
+Every completed run met its row. The values split by the source's DC on
+the 100 kHz range: from -10 to +10 mV its Q rises 2.9% and its centre gain
+4.3% (34.7 to 36.2) on average, through the term of offset_gain, while f0
+moves by less than 0.1% and the 25 kHz range's Q by 0.3% and its gain by
+2.1%. Between
+samples, Q splits by the core's own mismatch: the lowest Q of each range
+comes from one sample at both ends (70014 at 25 kHz, 70020 at 100 kHz),
+and the lowest ratio from the sample whose f0 at code 8 stands 3.4% low
+(70011). The Q of the 25 kHz range has the least margin: its mean lies
+3.1 sigma above the limit of 6, which a normal spread puts at about one
+part in a thousand below it. The stops are sample 70001 at the enable edge
+and samples 70004 and 70025 at a comparator edge (transient_stops).
 
 5. Frequency response and trim
 ==============================
@@ -298,9 +370,9 @@ The cases below were run on transistors beyond the specification's rows.
        65 mV after ``arm`` fails to wake the channel.
      - ramp_wake
    * - Source DC from -20 to +20 mV, 100 kHz range
-     - centre gain 0.89 to 1.13 times its value at ``vcm`` and Q -10 to
-       +14% at ss; gain 0.96 to 1.04 times at tt and 1.06 to 0.95 times at
-       ff
+     - for -20 and +20 mV, centre gain 0.89 and 1.13 times its value at
+       ``vcm`` and Q -10 and +14% at ss; gain 0.96 and 1.04 times at tt and
+       1.06 and 0.95 times at ff
      - trim_100k with ``--at vin_offset``, extracted core, runs of commit
        3cbe7bc
    * - Tone of 100 mV at f0, ``en`` cycled, silence for 100 cycles

@@ -175,6 +175,14 @@ the untrimmed wake of every sample of both draws on both ranges, on the
 extracted core at typical (review/untrimmed.toml), with the printouts under
 review/results/untrimmed/.
 
+`make second-draw` runs every row with mismatch on a second draw, thirty
+samples of seed 7, with the source's DC 10 mV below and 10 mV above `vcm`:
+the trim searches of both ranges, the untrimmed screen, and the untrimmed
+wake and rejection of both ranges, on the extracted core at typical
+(signoff/gatwake.toml), with the printouts under
+review/results/second_draw/. It took about 12 core-hours, 93 minutes on
+8 cores.
+
 `make response-plots` runs the whole chain's AC response at every code on
 the extracted core at tt, ss and ff (review/response.toml) and draws the
 datasheet's response and f0-against-code pictures, with f0 at every code
