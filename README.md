@@ -70,8 +70,11 @@ The drawn core alone (`signoff run signoff/gw_core.toml`) passed DRC and
 LVS in that run, and each configuration caught both of its planted faults.
 Both runs ended SIGNOFF PASS, and every whole-channel transient completed.
 The run took 152.4 core-minutes, over the budget of 100, and 22.1 minutes
-on 8 cores, and its longest run took 515 s (reject_25k at ss); the cost is
-an open item (ci_cost). The items still open, which no row of the
+on 8 cores, and its longest run took 515 s (reject_25k at ss). The
+clean-clone run of commit 57c4124, which adds only a default-zero source
+DC to six benches, gave the same table (SIGNOFF PASS) in 142.0
+core-minutes and 21.0 minutes, longest run 510 s (reject_25k at ss); the
+cost is an open item (ci_cost). The items still open, which no row of the
 specification holds, are in signoff/pending. The channel's datasheet, under
 doc/, gives each figure at every corner with the run that made it.
 
