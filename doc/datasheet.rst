@@ -206,10 +206,14 @@ moves by less than 0.1% and the 25 kHz range's Q by 0.3% and its gain by
 samples, Q splits by the core's own mismatch: the lowest Q of each range
 comes from one sample at both ends (70014 at 25 kHz, 70020 at 100 kHz),
 and the lowest ratio from the sample whose f0 at code 8 stands 3.4% low
-(70011). The Q of the 25 kHz range has the least margin: its mean lies
+(70011). At tt the Q of the 25 kHz range has the least margin: its mean lies
 3.1 sigma above the limit of 6, which a normal spread puts at about one
 part in a thousand below it. The stops are sample 70001 at the enable edge
 and samples 70004 and 70025 at a comparator edge (transient_stops).
+
+On the 100 kHz range at ss, 1.08 V and 85 C, with the source's DC 10 mV
+below ``vcm``, some mismatch samples exceed the Q limit of 12
+(offset_samples).
 
 5. Frequency response and trim
 ==============================

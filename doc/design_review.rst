@@ -514,3 +514,10 @@ Runs beyond the benches' own, after sign-off, found the cases below.
      - the clean-clone CI run the tables name; trim_100k at ss with
        ``--at vin_offset``.
      - Tables regenerated, row corrected.
+   * - S5
+     - high
+     - At ss, 1.08 V and 85 C, source DC 10 mV below ``vcm``, some
+       100 kHz mismatch samples exceed the Q limit of 12.
+     - trim_100k with mismatch at that crossing; no record is kept in
+       review/results.
+     - Open (offset_samples); datasheet section 4 states it.
