@@ -213,11 +213,12 @@ lowpass-peak:
 OFFSET_CORNERS      := $(TYPICAL) ss_1p08V_m20C ff_1p32V_85C
 OFFSET_RUNS         := $(foreach corner,$(OFFSET_CORNERS),offset:$(corner) servo_loop:$(corner))
 OFFSET_SAMPLE_RUNS  := $(foreach corner,$(TYPICAL) ss_1p08V_m20C,offset_at_100k:$(corner) offset_at_25k:$(corner))
-OFFSET_SAMPLE_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
+# the second draw: seed 7, the source's DC 10 mV either side of vcm
+SEED7_DC_ENDS       := --seed 7 --at vin_offset=-0.01,0.01
 
 offset:
 	$(call records,review/results/offset,$(OFFSET_RUNS))
-	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(OFFSET_SAMPLE_EXTRA),30)
+	$(call records,review/results/offset,$(OFFSET_SAMPLE_RUNS),$(SEED7_DC_ENDS),30)
 
 # Code 8 over CI's twenty mismatch samples and thirty of another draw: the
 # response at the target frequency, then the wake of every sample of both
@@ -238,10 +239,9 @@ untrimmed: cosim layout
 SECOND_DRAW_RUNS  := $(foreach bench,trim_25k trim_100k untrimmed_screen \
                        wake_25k_untrimmed wake_100k_untrimmed \
                        reject_25k_untrimmed reject_100k_untrimmed,$(bench):$(TYPICAL))
-SECOND_DRAW_EXTRA := --seed 7 --at vin_offset=-0.01,0.01
 
 second-draw: cosim layout
-	$(call records,review/results/second_draw,$(SECOND_DRAW_RUNS),$(SECOND_DRAW_EXTRA),30,$(CONFIG),seed7_dc10mV)
+	$(call records,review/results/second_draw,$(SECOND_DRAW_RUNS),$(SEED7_DC_ENDS),30,$(CONFIG),seed7_dc10mV)
 
 # Bandpass response and f0 over the codes at three corners, for the datasheet
 .PHONY: response-plots
