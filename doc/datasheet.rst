@@ -198,18 +198,17 @@ are left out and counted in the last column.
      - 0 in every run
      - none
 
-Every completed run met its row. The values split by the source's DC on
-the 100 kHz range: from -10 to +10 mV its Q rises 2.9% and its centre gain
-4.3% (34.7 to 36.2) on average, through the term of offset_gain, while f0
-moves by less than 0.1% and the 25 kHz range's Q by 0.3% and its gain by
-2.1%. Between
-samples, Q splits by the core's own mismatch: the lowest Q of each range
-comes from one sample at both ends (70014 at 25 kHz, 70020 at 100 kHz),
-and the lowest ratio from the sample whose f0 at code 8 stands 3.4% low
-(70011). At tt the Q of the 25 kHz range has the least margin: its mean lies
-3.1 sigma above the limit of 6, which a normal spread puts at about one
-part in a thousand below it. The stops are sample 70001 at the enable edge
-and samples 70004 and 70025 at a comparator edge (transient_stops).
+Every completed run met its row. The values split by the source's DC on the
+100 kHz range: from -10 to +10 mV its Q rises 2.9% and its centre gain 4.3%
+(34.7 to 36.2) on average, through the term of offset_gain, while f0 moves
+by less than 0.1% and the 25 kHz range's Q by 0.3% and its gain by 2.1%.
+Between samples, Q splits by the core's own mismatch: the lowest Q of each
+range comes from one sample at both ends (70014 at 25 kHz, 70020 at 100
+kHz), and the lowest ratio from the sample whose f0 at code 8 stands 3.4%
+low (70011). At tt the Q of the 25 kHz range has the least margin: its mean
+lies 3.1 sigma above the limit of 6, which a normal spread puts at about
+one part in a thousand below it. The stops are sample 70001 at the enable
+edge and samples 70004 and 70025 at a comparator edge (transient_stops).
 
 On the 100 kHz range at ss, 1.08 V and 85 C, with the source's DC 10 mV
 below ``vcm``, some mismatch samples exceed the Q limit of 12
