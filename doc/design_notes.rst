@@ -702,3 +702,20 @@ stages also carry the idle bank with its tie, as the core does. The same
 finding shows that the drawn core's input branches carry about 2.5 uA at
 tt, 1.35 uA at ss and 4.3 uA at ff rather than the 4 uA planned at
 typical (operating point of the core block, extracted, scratch runs).
+
+48. TopVia1 at the end of a top-plate track
+===========================================
+
+Each Metal5 track that carries the capacitors' top plates ended 0.20 um
+past its outermost via position, as the tracks that end at via-stack pads
+do, but the TopVia1 that lands there is 0.42 um square. The via at the end
+of each of the 17 top-plate tracks therefore stood 0.01 um outside Metal5,
+against the 0.10 um enclosure of rule TV1.c. The kit's KLayout deck
+measures that enclosure only along via edges that lie inside Metal5, so
+neither signoff's DRC nor the kit's run_drc.py with its full rule set
+reported it. A top-plate track now runs 0.31 um past its outermost TopVia1.
+On the GDS of ``make layout`` a KLayout region check (scratch, outside CI)
+finds no part of a TopVia1 grown by 0.10 um outside Metal5, and the kit's
+run_drc.py (full rule set, density off) and signoff's DRC and LVS of the
+core report nothing. Q of the 100 kHz range on the extracted core at tt
+reads 8.0244 against 8.0245 before (core bench of gw_core).

@@ -132,6 +132,8 @@ ROW_GAP      = 0.4       # between device outlines in a row
 CAP_PITCH_X  = 34.0
 TOP_PITCH    = 1.6       # Metal5 tracks of the top plates
 BOTTOM_PITCH = 1.2       # Metal4 tracks of the bottom plates
+TOP_VIA      = 0.42      # TopVia1 has this one size (TV1.a)
+TOP_VIA_END  = TOP_VIA / 2 + 0.10    # Metal5 beyond a TopVia1's centre (TV1.c)
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -470,7 +472,7 @@ for row in range(len(rows_up)):
                                       pya.DTrans(snap(x_center - size / 2), snap(y_center - size / 2))))
         y_top = tracks[(f"cap{row + 1}.top", top_net)][1]
         rect("tm1", x_center - 1.0, y_center + size / 2 - 1.0, x_center + 1.0, y_top + 0.75)
-        square("tv1", x_center, y_top, 0.42)
+        square("tv1", x_center, y_top, TOP_VIA)
         track_point(f"cap{row + 1}.top", top_net, x_center)
         y_bottom = tracks[(f"cap{row}.bottom", bottom_net)][1]
         rect("m5", x_center - 0.5, y_center - size / 2 - 0.6 + 0.1, x_center + 0.5, y_bottom - 0.3)
@@ -497,7 +499,10 @@ for (channel, net), (layer, y_track, width, xs) in tracks.items():
         trunk_ys[net].append(y_track)
         level = int(layer[1])
         via(min(level, 3), max(level, 3), x_trunk, y_track)
-    rect(layer, min(ends) - PAD / 2, y_track - width / 2, max(ends) + PAD / 2, y_track + width / 2)
+    # A top-plate track ends past its outermost TopVia1 by the via's
+    # enclosure; the other tracks end at their pads.
+    end = TOP_VIA_END if channel.endswith(".top") else PAD / 2
+    rect(layer, min(ends) - end, y_track - width / 2, max(ends) + end, y_track + width / 2)
 
 label_top = max(block_top, y) + 2.0
 for net, ys in trunk_ys.items():
