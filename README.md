@@ -74,9 +74,15 @@ on 8 cores, and its longest run took 515 s (reject_25k at ss). The
 clean-clone run of commit 57c4124, which adds only a default-zero source
 DC to six benches, gave the same table (SIGNOFF PASS) in 142.0
 core-minutes and 21.0 minutes, longest run 510 s (reject_25k at ss); the
-cost is an open item (ci_cost). The items still open, which no row of the
-specification holds, are in signoff/pending. The channel's datasheet, under
-doc/, gives each figure at every corner with the run that made it.
+cost is an open item (ci_cost). The clean-clone run of commit 04c6736,
+whose layout ends each top-plate track 0.11 um further past its last
+TopVia1, again ended SIGNOFF PASS for both configurations, with no
+transient stopped, every figure of the table within 0.02% of the value
+shown, and both planted faults of each configuration caught; it took 205.0
+core-minutes and 29.9 minutes on 8 cores, longest run 676 s (reject_25k at
+ss). The items still open, which no row of the specification holds, are
+in signoff/pending. The channel's datasheet, under doc/, gives each figure
+at every corner with the run that made it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
