@@ -718,4 +718,5 @@ On the GDS of ``make layout`` a KLayout region check (scratch, outside CI)
 finds no part of a TopVia1 grown by 0.10 um outside Metal5, and the kit's
 run_drc.py (full rule set, density off) and signoff's DRC and LVS of the
 core report nothing. Q of the 100 kHz range on the extracted core at tt
-reads 8.0244 against 8.0245 before (core bench of gw_core).
+reads 8.0244 against 8.0245 before (core bench of gw_core, layout of
+commit 04c6736).

@@ -499,8 +499,8 @@ for (channel, net), (layer, y_track, width, xs) in tracks.items():
         trunk_ys[net].append(y_track)
         level = int(layer[1])
         via(min(level, 3), max(level, 3), x_trunk, y_track)
-    # A top-plate track ends past its outermost TopVia1 by the via's
-    # enclosure; the other tracks end at their pads.
+    # A top-plate track runs past its outermost TopVia1 by the via's Metal5
+    # enclosure (TV1.c); the other tracks end at their via pads.
     end = TOP_VIA_END if channel.endswith(".top") else PAD / 2
     rect(layer, min(ends) - end, y_track - width / 2, max(ends) + end, y_track + width / 2)
 
